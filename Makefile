@@ -1,0 +1,38 @@
+# Sagvane build and checks
+
+CELLS := esd monitor lshift tgate idle rnet ota cmfb bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all schematics netlists channel test check clean
+
+all: channel
+
+# Type out every leaf schematic from its table
+schematics:
+	tclsh cells/schematics.tcl
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem can exit 10 after writing a good netlist, so the run is judged by
+# the .subckt line it must contain.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	@xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< || true
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* failed, see $@.log"; cat $@.log; rm -f $@; exit 1; }
+	@echo "netlisted $*"
+
+channel: netlists
+	signoff sim signoff/sagvane.toml channel --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+check:
+	bash scripts/check.sh $(CONFIGS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# Sagvane check
+set -u
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+
+# Check that the committed schematics are the ones their tables type out
+echo "== schematics"
+fresh=$(mktemp -d)
+cp cells/schematics.tcl "$fresh/"
+if tclsh "$fresh/schematics.tcl" >/dev/null && diff -r -x schematics.tcl "$fresh" cells >/dev/null; then
+    echo "schematics match cells/schematics.tcl"
+    passed=$((passed + 1))
+else
+    echo "schematics differ from cells/schematics.tcl, run make schematics"
+    failed=$((failed + 1))
+fi
+rm -rf "$fresh"
+
+# Build every netlist from its schematic
+echo "== build"
+rm -rf build/netlist
+if make --no-print-directory netlists; then
+    passed=$((passed + 1))
+else
+    echo "build failed"
+    failed=$((failed + 1))
+fi
+
+# Run the measurement tests
+echo "== tcl tests"
+if tclsh tests/all.tcl; then
+    passed=$((passed + 1))
+else
+    failed=$((failed + 1))
+fi
+
+# Run sign-off on each configuration
+for config in "$@"; do
+    echo "== signoff run $config"
+    signoff run "$config" 2>&1 | tee "build/$(basename "$config" .toml).signoff.txt"
+    status=${PIPESTATUS[0]}
+    if [ "$status" -eq 0 ]; then
+        passed=$((passed + 1))
+    else
+        echo "signoff run $config exited $status"
+        failed=$((failed + 1))
+    fi
+done
+
+# Print the open items
+echo "== signoff/pending"
+if [ -f signoff/pending ]; then
+    cat signoff/pending
+else
+    echo "signoff/pending is missing"
+    failed=$((failed + 1))
+fi
+
+echo "check: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
