@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists channel test check clean
+.PHONY: all schematics netlists channel plots test check clean
 
 all: channel
 
@@ -27,6 +27,13 @@ build/netlist/%.spice: cells/%.sch
 
 channel: netlists
 	signoff sim signoff/sagvane.toml channel --corner tt
+
+# Draw the datasheet plots from runs at tt; gnuplot is Debian's gnuplot-nox
+plots: netlists
+	signoff sim signoff/sagvane.toml settle --corner tt
+	signoff sim signoff/sagvane.toml stability --corner tt
+	signoff sim signoff/sagvane.toml startup --corner tt
+	gnuplot doc/plots/plots.gp
 
 test:
 	tclsh tests/all.tcl

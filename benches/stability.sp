@@ -31,6 +31,8 @@ Vsel3 ssel3 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * Run both loops with channel 0 on, then with every channel off
 foreach modeindex 1 2
@@ -83,6 +85,7 @@ foreach modeindex 1 2
     let loop_deg = cph(loop)*180/pi
     * Each measure has its own name, since a failed one keeps an old value
     set tag = {$mode}_{$loop}
+    wrdata loop_{$tag}.txt loop_db loop_deg
     meas ac unity_{$tag} when loop_db=0 fall=1
     meas ac phase_{$tag} find loop_deg at=unity_{$tag}
     meas ac low_{$tag} find loop_db at=10k

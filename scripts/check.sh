@@ -2,6 +2,7 @@
 # Sagvane check
 set -u
 cd "$(dirname "$0")/.."
+mkdir -p build
 passed=0
 failed=0
 
@@ -28,11 +29,21 @@ else
     failed=$((failed + 1))
 fi
 
-# Run the measurement tests
+# Run the measurement tests and count their cases
 echo "== tcl tests"
-if tclsh tests/all.tcl; then
-    passed=$((passed + 1))
+tclsh tests/all.tcl | tee build/tcl.txt
+status=${PIPESTATUS[0]}
+totals=$(grep -E '^tcl: [0-9]+ passed, [0-9]+ failed$' build/tcl.txt | tail -n 1)
+if [ -n "$totals" ]; then
+    read -r cases_passed cases_failed <<<"$(echo "$totals" | sed -E 's/^tcl: ([0-9]+) passed, ([0-9]+) failed$/\1 \2/')"
+    passed=$((passed + cases_passed))
+    failed=$((failed + cases_failed))
 else
+    echo "tcl tests printed no totals"
+    failed=$((failed + 1))
+fi
+if [ "$status" -ne 0 ] && [ "${cases_failed:-0}" -eq 0 ]; then
+    echo "tcl tests exited $status"
     failed=$((failed + 1))
 fi
 

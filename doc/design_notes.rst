@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each note records a design failure that was met while the first-cut channel
+was built, its cause and the fix. Block figures come from block testbenches
+run outside CI. Channel figures come from ``signoff sim`` or ``signoff run``
+on the schematic.
+
+Amplifier core
+--------------
+
+Output common mode 165 mV high
+   In the first cut the NMOS mirrors were 1 um long. Their current moved
+   strongly with drain voltage, so the pb mirror and the fixed CMFB source
+   ran 17% high, and the CMFB pairs' drains sit at different voltages (cmc
+   against avdd). The NMOS sources were made 4 um long, the CMFB devices
+   2 um long, and the fixed source was drawn as 3.5 units instead of 3.6 to
+   absorb the 3% left in the pb mirror. The error is now 12 mV or less.
+
+Common-mode loop too slow against the differential loop
+   With gm1 at 153 uA/V and Cc at 1.5 pF, f_cm/f_dm came out at 0.66 to 0.93
+   over the corners. Raising the CMFB transconductance with less degeneration
+   would have pushed each pair past half its tail at 0.5 V. gm1 and Cc were
+   lowered together instead (about 128 uA/V and 1.25 pF), which keeps f_dm
+   near 5 MHz. The ratio now spans 0.87 to 1.16. Its spread is set by rppd
+   moving against gm1 over the corners.
+
+CMFB tail out of saturation
+   With 10u/2u pair devices, the tail had 0.195 V at ss_cold with a gate at
+   1.15 V. The pairs went back to 14u/2u, which leaves 0.23 V against a
+   saturation voltage of about 0.19 V. This is the thinnest headroom in the
+   channel.
+
+Gain 0.25% high at tt
+   The rin of the first cut assumed 200 Ohm of gate resistance, and the
+   finished gate has about 60 Ohm. Each rin unit was lengthened from 75.44 um
+   to 75.63 um, which brings the gain at tt to -2.000.
+
+Mux and control
+---------------
+
+Uneven gate resistance
+   The first gate at 40u NMOS and 80u PMOS peaked at 144 Ohm near 2.0 V at
+   ss_cold. A 1:3 NMOS to PMOS width ratio flattens the on-resistance over
+   0.9 to 2.4 V.
+
+ESD leakage over its share
+   With the PMOS clamp 0.6 um long, one stage leaked 1.76 nA at ff_hot with
+   the pad at 0.9 V, mostly subthreshold current of the PMOS. A 1 um length
+   brings it to 0.69 nA.
+
+Monitor threshold and current
+   A 1u/1u sense NMOS tripped at 0.48 V at ff_hot, since its threshold alone
+   is low there. The 0.4u/5u device lifts the trip by its overdrive, to 0.72
+   to 0.92 V over the corners. Two 20 um PMOS loads drew 1.23 uA at ff and
+   -40 C, and four 30 um loads in series draw at most 0.41 uA.
+
+Level shifter that never flips
+   Below about 1.55 um of pull-down width, the latch does not flip at ss,
+   -40 C, avdd 3.6 V and dvdd 1.08 V. The pair is 2.4 um wide, 1.5 times
+   that width.
+
+avdd tone on the gate resistance
+   With en at avdd, the NMOS gate drive gave 159 Ohm/V at ss_cold and 1.65 V,
+   against about 60 Ohm/V that the supply-rejection budget leaves. The en
+   buffer of each level shifter now runs from avdd through an 800 kOhm rppd
+   and 10 pF of cap_cmim, a pole near 20 kHz, and the gate was widened by
+   1.2 times. The block testbench gave 42 to 45 Ohm/V at ss_cold. The rest
+   comes from the PMOS bulk, which sits at avdd and which the filter cannot
+   reach.
+
+Channels on during the avdd ramp
+   In the ``sequence`` testbench with avdd ramping from 0 and dvdd absent,
+   every gate conducted for about 0.5 us while avdd passed 1.1 to 1.5 V.
+   The monitor's sense node starts low and is pulled up only by its weak
+   PMOS load, so hold was low early in the ramp, and every latch settled on.
+   A 55 fF cap_cmim from avdd to the monitor's sense node lifts it with the
+   supply, so hold follows avdd from about 0.7 V. A 55 fF cap_cmim from avdd
+   to each latch's xb node makes the latch power up off.
+
+Simulation
+----------
+
+Operating points that did not converge
+   Some operating points of the channel failed at vicm 1.15 V and in some
+   mismatch samples. ngspice reported singular matrices at the inner nodes
+   of the rppd series chains before gmin and source stepping gave up.
+   ``rshunt=1e12`` in every testbench fixed every case seen. It adds at most
+   a few pA at any node, under a thousandth of the leakage limit. The gain
+   testbench now sweeps its two input levels in one DC sweep, so that the
+   second point starts from the first solution.
