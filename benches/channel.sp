@@ -10,7 +10,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Each channel at its own differential level
+* Hold each channel at its own differential level
 Vs0p s0p 0 {vicm+0.2}
 Vs0n s0n 0 {vicm-0.2}
 Vs1p s1p 0 {vicm-0.15}
@@ -20,7 +20,7 @@ Vs2n s2n 0 {vicm-0.075}
 Vs3p s3p 0 {vicm-0.225}
 Vs3n s3n 0 {vicm+0.225}
 
-* One channel at a time, 4 us each, every switch open 0.2 us between
+* Select one channel at a time, 4 us each, every switch open 0.2 us between
 Vsel0 ssel0 0 pwl(0 {dvdd} 4u {dvdd} 4.001u 0)
 Vsel1 ssel1 0 pwl(0 0 4.2u 0 4.201u {dvdd} 8.2u {dvdd} 8.201u 0)
 Vsel2 ssel2 0 pwl(0 0 8.4u 0 8.401u {dvdd} 12.4u {dvdd} 12.401u 0)
@@ -46,7 +46,7 @@ meas tran src1 avg in1 from=7.8u to=8.2u
 meas tran src2 avg in2 from=12u to=12.4u
 meas tran src3 avg in3 from=16.2u to=16.6u
 
-* Error against -2 times the source, as a share of 2 V full scale
+* Compare with -2 times the source, as a share of 2 V full scale
 let err0 = abs(out0 + 2*src0)/2*100
 let err1 = abs(out1 + 2*src1)/2*100
 let err2 = abs(out2 + 2*src2)/2*100

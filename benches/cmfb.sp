@@ -2,7 +2,7 @@
 
 .option method=gear reltol=1e-5 rshunt=1e12
 
-* Bias and CMFB alone, outputs driven through 1 kohm
+* Drive the bias and CMFB alone, outputs through 1 kohm
 Vavdd avdd 0 {vdd}
 Vcmfb_supply avdd_cmfb avdd 0
 Vibias ibias_src 0 {vdd}
@@ -16,7 +16,7 @@ Routp outp_src outp 1k
 Voutn outn_src 0 1.65
 Routn outn_src outn 1k
 
-* The cmc node held at its balance voltage takes the steered current
+* Hold cmc at its balance voltage so that it takes the steered current
 Vcmc cmc_src 0 1.65
 Rcmc cmc_src cmc 1
 
@@ -38,7 +38,7 @@ op
 let drawn = -i(vcmc)
 set balance = "$&drawn"
 
-* Pair A, then pair B, each gate 0.5 V above and below vocm
+* Move pair A, then pair B, each gate 0.5 V above and below vocm
 * A share is positive where more current leaves cmc as the output rises.
 foreach index 1 2
   if $index = 1
@@ -59,7 +59,7 @@ foreach index 1 2
   alter $source = 1.65
 end
 
-* Combined transconductance for a 10 mV common-mode step
+* Take the combined transconductance from a 10 mV common-mode step
 alter voutp = 1.66
 alter voutn = 1.66
 op
@@ -71,7 +71,7 @@ echo "share_b_pos_pct = $b_pos"
 echo "share_b_neg_pct = $b_neg"
 echo "g_cmfb_uav = $&gcm"
 
-* Largest share in size, and smallest in the closing sense
+* Pick the largest share in size, and the smallest in the closing sense
 let most = 0
 let least = 1000
 foreach share $a_pos $a_neg $b_pos $b_neg

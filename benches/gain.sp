@@ -23,7 +23,7 @@ Vs2n s2n 0 {vicm}
 Vs3p s3p 0 {vicm}
 Vs3n s3n 0 {vicm}
 
-* Static selects, since a registered select has no value in an operating point
+* Hold the selects static, since a registered select has no value in an operating point
 Vsel0 ssel0 0 {dvdd}
 Vsel1 ssel1 0 0
 Vsel2 ssel2 0 0
@@ -33,13 +33,13 @@ Vsel3 ssel3 0 0
 set num_threads=1
 dc vdiff 0.4 -0.4 -0.8
 
-* Selected channel's enables at the first point
+* Print the selected channel's enables at the first point
 let en = v(xdut.xopen.en0)[0]
 let enb = v(xdut.xopen.enb0)[0]
 echo "en0_v = $&en"
 echo "enb0_v = $&enb"
 
-* Gain error against -2
+* Compare the gain with -2
 let vin = v(s0p) - v(s0n)
 let vout = v(outp) - v(outn)
 let gain = (vout[1] - vout[0])/(vin[1] - vin[0])

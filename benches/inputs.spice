@@ -8,7 +8,7 @@ Rs2n s2n in2n 50
 Rs3p s3p in3p 50
 Rs3n s3n in3n 50
 
-* Select pins through 1 kohm from dvdd-level drivers
+* Drive the select pins through 1 kohm from dvdd-level sources
 Rsel0 ssel0 sel0 1k
 Rsel1 ssel1 sel1 1k
 Rsel2 ssel2 sel2 1k

@@ -9,7 +9,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Channel 0 on and quiet, each off channel in turn carries a 1 V tone
+* Keep channel 0 on and quiet, and drive each off channel in turn with a 1 V tone
 Vs0p s0p 0 1.65
 Vs0n s0n 0 1.65
 Vs1p s1p 0 dc 1.65 ac 0
@@ -28,7 +28,7 @@ Vsel3 ssel3 0 0
 set num_threads=1
 let worst = -1000
 
-* Each off channel in turn, driven differentially and from each pin alone
+* Drive each off channel differentially and from each pin alone
 * A symmetric gate cancels a differential tone, so the single-pin drive is
 * the one that shows the coupling.
 foreach channel 1 2 3

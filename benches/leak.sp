@@ -9,7 +9,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Channel 0 on at a full-scale input, the others off
+* Turn channel 0 on at a full-scale input, the others off
 Vs0p s0p 0 1.9
 Vs0n s0n 0 1.4
 Vs1p s1p 0 0.9
@@ -28,7 +28,7 @@ Vsel3 ssel3 0 0
 set num_threads=1
 let worst = 0
 
-* Off pins all low, all high, then split
+* Set the off pins all low, all high, then split
 foreach state 1 2 3
   if $state = 1
     let high = 0.9

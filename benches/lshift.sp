@@ -18,7 +18,7 @@ Vs2n s2n 0 1.65
 Vs3p s3p 0 1.65
 Vs3n s3n 0 1.65
 
-* Channel 0 on at 2 us and off at 4 us with 1 ns edges
+* Turn channel 0 on at 2 us and off at 4 us with 1 ns edges
 Vsel0 ssel0 0 pwl(0 0 2u 0 2.001u {dvdd} 4u {dvdd} 4.001u 0)
 Vsel1 ssel1 0 0
 Vsel2 ssel2 0 0
@@ -29,7 +29,7 @@ set num_threads=1
 save v(sel0) v(avdd) v(dvdd) v(xdut.xopen.en0) v(xdut.xopen.enb0)
 tran 0.2n 6u
 
-* Thresholds at half of each supply
+* Take the thresholds at half of each supply
 let dhalf = 0.5*v(dvdd)[0]
 let ahalf = 0.5*v(avdd)[0]
 meas tran on_s trig v(sel0) val=$&dhalf rise=1 targ v(xdut.xopen.en0) val=$&ahalf rise=1

@@ -46,7 +46,7 @@ foreach cm 1.15 1.65 2.15
     alter vs3p = $cm
     alter vs3n = $cm
 
-    * Tone on avdd
+    * Apply the tone on avdd
     alter @vavdd[acmag] = 1
     alter @vdvdd[acmag] = 0
     ac lin 1 100k 100k
@@ -60,7 +60,7 @@ foreach cm 1.15 1.65 2.15
       end
     end
 
-    * Tone on dvdd
+    * Apply the tone on dvdd
     alter @vavdd[acmag] = 0
     alter @vdvdd[acmag] = 1
     ac lin 1 100k 100k

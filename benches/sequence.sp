@@ -23,7 +23,7 @@ Iibias ibias_src ibias 10u
 Vvocm vocm_src 0 1.65
 Rvocm vocm_src vocm 50
 
-* Channel 0 pins at 0.9 V and channel 1 pins at 2.4 V
+* Hold channel 0 pins at 0.9 V and channel 1 pins at 2.4 V
 Vs0p s0p 0 0.9
 Vs0n s0n 0 0.9
 Vs1p s1p 0 2.4
@@ -33,7 +33,7 @@ Vs2n s2n 0 1.65
 Vs3p s3p 0 1.65
 Vs3n s3n 0 1.65
 
-* Select logic held in reset, then channel 0 requested
+* Hold the select logic in reset, then request channel 0
 * Each select pin is driven by a two-inverter buffer on dvdd.
 Vreq0 req0 0 pwl(0 0 {tsel} 0 {tsel+1n} {dvdd})
 Vreq1 req1 0 0
@@ -56,7 +56,7 @@ XP3a rb3 req3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XN3b ssel3 rb3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XP3b ssel3 rb3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
-* Every latch starts on, wherever avdd is already up
+* Start every latch on, wherever avdd is already up
 .ic v(xdut.xopen.xls0.x)={vdd*aup} v(xdut.xopen.xls0.xb)=0
 .ic v(xdut.xopen.xls1.x)={vdd*aup} v(xdut.xopen.xls1.xb)=0
 .ic v(xdut.xopen.xls2.x)={vdd*aup} v(xdut.xopen.xls2.xb)=0

@@ -10,7 +10,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Channel 0 steps between the full-scale inputs with 2 ns edges
+* Step channel 0 between the full-scale inputs with 2 ns edges
 Vs0p s0p 0 pwl(0 {vicm+0.25} 1u {vicm+0.25} 1.002u {vicm-0.25} 3u {vicm-0.25} 3.002u {vicm+0.25})
 Vs0n s0n 0 pwl(0 {vicm-0.25} 1u {vicm-0.25} 1.002u {vicm+0.25} 3u {vicm+0.25} 3.002u {vicm-0.25})
 Vs1p s1p 0 {vicm}
@@ -20,7 +20,7 @@ Vs2n s2n 0 {vicm}
 Vs3p s3p 0 {vicm}
 Vs3n s3n 0 {vicm}
 
-* Static selects
+* Hold the selects static
 Vsel0 ssel0 0 {dvdd}
 Vsel1 ssel1 0 0
 Vsel2 ssel2 0 0

@@ -51,7 +51,7 @@ foreach modeindex 1 2
       set sign = 1
     end
 
-    * Voltage injection
+    * Inject a voltage
     alter @vprobep[acmag] = 1
     alter @vproben[acmag] = 1
     alter @vproben[acphase] = 0
@@ -64,7 +64,7 @@ foreach modeindex 1 2
     let tv = -(v(outp) + $sign*v(outn))/(v(senp) + $sign*v(senn))
     set vplot = $curplot
 
-    * Current injection
+    * Inject a current
     alter @vprobep[acmag] = 0
     alter @vproben[acmag] = 0
     alter @iprobep[acmag] = 1
@@ -78,7 +78,7 @@ foreach modeindex 1 2
     let inet = -(i(vprobep) + $sign*i(vproben))
     let ti = iamp/inet
 
-    * Loop gain from both injections
+    * Combine both injections into the loop gain
     let tv = {$vplot}.tv
     let loop = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop)
@@ -107,7 +107,7 @@ foreach modeindex 1 2
   end
 end
 
-* Common-mode against differential unity-gain frequency
+* Compare the common-mode and differential unity-gain frequencies
 let ratio = $f_cm/$f_dm
 echo "fcm_fdm = $&ratio"
 .endc

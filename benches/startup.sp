@@ -9,7 +9,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* avdd and the bench current ramp over 5 us, dvdd follows 2 us later
+* Ramp avdd and the bench current over 5 us, and dvdd 2 us later
 Vavdd avdd_src 0 pwl(0 0 5u {vdd})
 Ravdd avdd_src avdd 1
 Vdvdd dvdd_src 0 pwl(0 0 2u 0 7u {dvdd})
@@ -19,7 +19,7 @@ Iibias ibias_src ibias pwl(0 0 5u 10u)
 Vvocm vocm_src 0 pwl(0 0 5u 1.65)
 Rvocm vocm_src vocm 50
 
-* Channel 0 at a steady input, selected from the dvdd-powered logic
+* Hold channel 0 at a steady input, selected as dvdd rises
 Vs0p s0p 0 pwl(0 0 5u {vicm+0.15})
 Vs0n s0n 0 pwl(0 0 5u {vicm-0.15})
 Vs1p s1p 0 pwl(0 0 5u {vicm})

@@ -8,7 +8,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Supplies up, bench current absent until it ramps at 5 us
+* Hold the supplies up, and ramp the bench current only at 5 us
 Vavdd avdd_src 0 {vdd}
 Ravdd avdd_src avdd 1
 Vdvdd dvdd_src 0 {dvdd}
@@ -18,7 +18,7 @@ Iibias ibias_src ibias pwl(0 0 5u 0 6u 10u)
 Vvocm vocm_src 0 1.65
 Rvocm vocm_src vocm 50
 
-* Every channel off, pins at the lowest common mode
+* Keep every channel off, pins at the lowest common mode
 Vs0p s0p 0 1.15
 Vs0n s0n 0 1.15
 Vs1p s1p 0 1.15

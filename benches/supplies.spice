@@ -1,12 +1,12 @@
 * Sagvane testbench supplies and references
 
-* Supplies through their pin resistance
+* Feed the supplies through their pin resistance
 Vavdd avdd_src 0 dc {vdd} ac 0
 Ravdd avdd_src avdd 1
 Vdvdd dvdd_src 0 dc {dvdd} ac 0
 Rdvdd dvdd_src dvdd 1
 
-* Bench bias current and common-mode reference
+* Feed the bench bias current and common-mode reference
 * The 10 uA is drawn from its own avdd-level source so that the supply
 * current can count it.
 Vibias ibias_src 0 dc {vdd}

@@ -18,7 +18,7 @@ Vs2n s2n 0 1.65
 Vs3p s3p 0 1.65
 Vs3n s3n 0 1.65
 
-* Every channel off for 20 us, then channel 0 on
+* Keep every channel off for 20 us, then turn channel 0 on
 Vsel0 ssel0 0 pwl(0 0 20u 0 20.001u {dvdd})
 Vsel1 ssel1 0 0
 Vsel2 ssel2 0 0

@@ -10,7 +10,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Antiphase 0.25 V sines on channel 0
+* Drive channel 0 with antiphase 0.25 V sines
 Vs0p s0p 0 sin({vicm} 0.25 10k)
 Vs0n s0n 0 sin({vicm} -0.25 10k)
 Vs1p s1p 0 {vicm}
@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 
-* Half a period to settle, then two whole periods for the spectrum
+* Settle for half a period, then record two whole periods
 tran 20n 250u 0 20n
 wrdata thd.txt v(outp) v(outn)
 .endc

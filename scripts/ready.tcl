@@ -117,15 +117,10 @@ proc ready::main {arguments} {
         times outp outn vocm
     puts "ready: [llength $times] samples from [lindex $times 0] to [lindex $times end] s"
 
-    # Accept an END that misses the last time point by rounding only
-    if {$end > [lindex $times end] && $end - [lindex $times end] < 1e-12} {
-        set end [lindex $times end]
-    }
+    set end [wave::snap $times $end]
 
     puts "ready: record end at $end s, expected differential output $expected V"
-    dict for {name value} [measure $times $outp $outn $vocm $end $expected] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    wave::report [measure $times $outp $outn $vocm $end $expected]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

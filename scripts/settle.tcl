@@ -140,15 +140,10 @@ proc settle::main {arguments} {
     lassign [wave::columns [wave::locate $file] time v(outp) v(outn)] times outp outn
     puts "settle: [llength $times] samples from [lindex $times 0] to [lindex $times end] s"
 
-    # Accept an END that misses the last time point by rounding only
-    if {$end > [lindex $times end] && $end - [lindex $times end] < 1e-12} {
-        set end [lindex $times end]
-    }
+    set end [wave::snap $times $end]
 
     puts "settle: steps at $edge1 and $edge2 s, record end at $end s"
-    dict for {name value} [measure $times $outp $outn $edge1 $edge2 $end] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    wave::report [measure $times $outp $outn $edge1 $edge2 $end]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

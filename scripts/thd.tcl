@@ -117,9 +117,7 @@ proc thd::main {arguments} {
     set diff [lmap p $outp n $outn {expr {$p - $n}}]
 
     puts "thd: last $periods periods of $frequency Hz, harmonics 2 to $harmonics"
-    dict for {name value} [analyze $times $diff $frequency $periods $harmonics] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    wave::report [analyze $times $diff $frequency $periods $harmonics]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

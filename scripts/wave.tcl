@@ -141,3 +141,19 @@ proc wave::write {path names columns} {
     }
     close $channel
 }
+
+# Accept an end time that misses the last sample by rounding only
+proc wave::snap {times time} {
+    set last [lindex $times end]
+    if {$time > $last && $time - $last < 1e-12} {
+        return $last
+    }
+    return $time
+}
+
+# Print each figure in the form the sign-off tool reads
+proc wave::report {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

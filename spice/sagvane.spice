@@ -13,7 +13,7 @@ Xopen in0p in0n in1p in1n in2p in2n in3p in3n outp outn outp outn vocm ibias
 .subckt sagvane_open in0p in0n in1p in1n in2p in2n in3p in3n outp outn senp senn
 + vocm ibias sel0 sel1 sel2 sel3 avdd dvdd avss
 
-* Input protection
+* Protect every input pin
 Xesd0p in0p c0p avdd avss esd
 Xesd0n in0n c0n avdd avss esd
 Xesd1p in1p c1p avdd avss esd
@@ -23,14 +23,14 @@ Xesd2n in2n c2n avdd avss esd
 Xesd3p in3p c3p avdd avss esd
 Xesd3n in3n c3n avdd avss esd
 
-* Select level shifters and supply monitor
+* Shift the selects to avdd and watch dvdd
 Xmon dvdd hold avdd avss monitor
 Xls0 sel0 hold en0 enb0 dvdd avdd avss lshift
 Xls1 sel1 hold en1 enb1 dvdd avdd avss lshift
 Xls2 sel2 hold en2 enb2 dvdd avdd avss lshift
 Xls3 sel3 hold en3 enb3 dvdd avdd avss lshift
 
-* Mux and idle shunt
+* Select a channel or the idle shunt
 * The idle gate ties mxp and mxn to vocm while every channel is off, so the
 * driver keeps its feedback factor and a defined common mode.
 Xtg0 c0p c0n mxp mxn en0 enb0 avdd avss tgate
@@ -40,13 +40,13 @@ Xtg3 c3p c3n mxp mxn en3 enb3 avdd avss tgate
 Xidle en0 en1 en2 en3 eni enbi avdd avss idle
 Xtgi vocm vocm mxp mxn eni enbi avdd avss tgate
 
-* Driver
+* Drive the ADC
 Xrnet mxp mxn vxp vxn senp senn avss rnet
 Xota vxp vxn outp outn cmc nb avdd avss ota
 Xcmfb senp senn vocm cmc nb pb avdd avss cmfb
 Xbias ibias nb pb avdd avss bias
 
-* Estimated wire loads
+* Load every net with its estimated wiring
 * No block is drawn yet. Each net carries a guess of its routing capacitance
 * to avss: 5 fF for a short local net, 40 fF for the mux bus that runs past
 * all five gates, 20 fF for the pin and output lines.

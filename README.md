@@ -1,0 +1,98 @@
+# Sagvane
+
+Sagvane is a four-channel differential analog input for SAR ADCs on IHP
+SG13G2, built from sg13_hv devices on a 3.3 V supply. Each input pin has a
+secondary ESD stage. A 4:1 transmission-gate mux with static one-hot selects
+picks one channel, and an inverting fully differential amplifier with a gain
+of -2 drives the ADC's 4 pF per side. Common-mode feedback comes from two
+source-degenerated differential-difference pairs whose combined
+transconductance is one third of the input pair's, so the common-mode loop
+crosses near the differential loop's 5 MHz.
+
+```
+ in0p/in0n --[esd]x2--[tgate]--+
+ in1p/in1n --[esd]x2--[tgate]--+
+ in2p/in2n --[esd]x2--[tgate]--+-- mxp/mxn --[rin]-- vxp/vxn --[ota]--+-- outp/outn -- 4 pF each
+ in3p/in3n --[esd]x2--[tgate]--+                 +----[rf]-------------+
+      vocm ---[idle]--[tgate]--+                 cmc --[cmfb]----------+-- vocm
+ sel0..sel3 --[lshift]x4-- en, enb          dvdd --[monitor]-- hold
+ ibias --[bias]-- nb, pb
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), taken
+from `signoff run signoff/sagvane.toml` as `make check` runs it, on
+2026-12-25 on this tree. The worst value over the corners tt, ss_cold and
+ff_hot is given, at the vicm values that the row names.
+
+| Row | Limit | Worst, schematic | Where |
+| --- | --- | --- | --- |
+| Channel route error, tt (main_tt) | at most 1% | 0.0033% | tt |
+| Channel route error (main) | at most 1% | 0.020% | ff_hot |
+| 0.1% settling of a 2 V step | at most 1000 ns | 233 ns | ss_cold, vicm 2.15 V |
+| Gain error, mean and 3 sigma of 30 samples | within 1% | -0.22% | ff_hot, vicm 2.15 V |
+| THD, 2 Vpp differential at 10 kHz | at most -66 dB | -88.3 dB | tt, vicm 2.15 V |
+| Rejection of a 100 kHz supply tone, 30 samples | at least 50 dB | 62.3 dB | tt |
+| Off-channel pin leakage | at most 5 nA | 1.87 nA | ff_hot |
+| Differential phase margin | at least 55 deg | 66.0 deg | ff_hot, vicm 2.15 V |
+| Common-mode phase margin | at least 50 deg | 67.6 deg | ff_hot, vicm 2.15 V |
+| Supply current | at most 0.6 mA | 0.255 mA | tt |
+| Start-up after a 5 us supply ramp | at most 20 us | 13.5 us | tt |
+| Off-channel isolation at 1 MHz (stretch) | at most -70 dB | below -170 dB | ss_cold |
+| f_cm over f_dm | 0.8 to 1.25 | 0.87 | ss_cold, vicm 2.15 V |
+| Idle differential phase margin | at least 55 deg | 67.3 deg | ff_hot |
+| Idle common-mode phase margin | at least 50 deg | 68.6 deg | ff_hot |
+| Level shifter flip, dvdd 1.08 V | at most 200 ns | 11.3 ns | ss_cold, avdd 3.6 V |
+| Channels on at once in any power-up order | at most 1 | 1 | every corner |
+
+The isolation of the schematic is set by numerical noise, because the off
+gates have almost no drain-to-source capacitance in the kit's model and the
+symmetric mux cancels what couples through the gates. The drawn layout will
+set the real figure. The model, the select logic and the drawn core are not
+built yet, so their rows stand open in `signoff/pending`.
+
+The datasheet in `doc/datasheet.rst` gives the full figures and curves.
+
+## Pins
+
+| Pin | Direction | Level |
+| --- | --- | --- |
+| in0p, in0n to in3p, in3n | input | 0.9 to 2.4 V (vicm 1.15 to 2.15 V plus or minus 0.25 V) |
+| outp, outn | output | 1.15 to 2.15 V into 4 pF each |
+| vocm | input | 1.65 V common-mode reference |
+| ibias | input | 10 uA into the pin |
+| sel0 to sel3 | input | 0 or dvdd, one-hot, active high; all low turns every channel off |
+| avdd, dvdd, avss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V |
+
+## Build and check
+
+You need ngspice 45, xschem, Tcl 8.6 with tcllib, the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool, which is
+installed on the team's machines. `make plots` also needs gnuplot
+(Debian's gnuplot-nox).
+
+| Command | What it does |
+| --- | --- |
+| `make` | netlists every leaf cell from its schematic and runs the channel testbench at tt, printing its figures |
+| `make check` | builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line `check: N passed, N failed` |
+
+`.ci/run` installs the Debian packages it uses and calls `make check`.
+
+`signoff` judges the design, and only a run whose last line reads
+`SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because
+the rows and parts listed in `signoff/pending` are not built or not met yet.
+While you design, `signoff sim signoff/sagvane.toml BENCH --corner tt` runs
+one testbench at one corner.
+
+## Layout of the project
+
+| Folder | Contents |
+| --- | --- |
+| `cells/` | the leaf cells as xschem schematics, typed out by `cells/schematics.tcl` from its tables (edit the tables, then `make schematics`) |
+| `spice/` | the channel `sagvane`, hand-written SPICE above the leaves |
+| `benches/` | the ngspice testbenches, one a row, with their shared sources and loads |
+| `scripts/` | the Tcl measurements of settling, THD and start-up, and the check driver |
+| `tests/` | tcltest cases of the measurements, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | the datasheet, the design review table, the design notes and the plots |
