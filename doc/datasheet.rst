@@ -45,8 +45,9 @@ wcs, dvdd 1.08 V) and ff_hot (ff, 3.6 V, 125 C, passives at bcs, dvdd
 Figures by corner
 -----------------
 
-These figures are from ``signoff run signoff/sagvane.toml`` on 2026-12-25,
-the run that ``make check`` makes, all on the schematic. Where a row runs at
+These figures are from ``signoff run signoff/sagvane.toml`` in the CI run
+of 2026-12-25 on a clean clone, the run that ``make check`` makes, all on the
+schematic. Where a row runs at
 two or three vicm values, the worst is given.
 
 .. list-table::
@@ -122,6 +123,12 @@ two or three vicm values, the worst is given.
      - 46.6%
      - 45.3%
      - 46.9%
+   * - Supply rejection, nominal devices, worst of zero and full-scale input
+       of both signs at vicm 1.15, 1.65 and 2.15 V
+     - at least 50 dB
+     - 69.0 dB
+     - 63.4 dB
+     - 70.6 dB
    * - Channels on at once in four power-up orders
      - at most 1
      - 1
@@ -153,11 +160,6 @@ CORNER`` on 2026-12-25, on the schematic, with nominal devices.
      - tt
      - ss_cold
      - ff_hot
-   * - Supply rejection, worst of zero and full-scale input of both signs and
-       vicm 1.15, 1.65 and 2.15 V (``psrr``)
-     - 69.0 dB
-     - 63.4 dB
-     - 70.6 dB
    * - Supply current, every channel off (``supply``)
      - 0.255 mA
      - 0.254 mA

@@ -111,7 +111,9 @@ from a second reading of the plan and the specification.
        tgate block simulation gave 42 to 45 Ohm/V at ss_cold against 159
        Ohm/V before.
      - ``psrr`` at zero and full-scale input of both signs, at vicm 1.15,
-       1.65 and 2.15 V, in every mismatch sample (row ``supply_rejection``).
+       1.65 and 2.15 V, in every mismatch sample at tt (row
+       ``supply_rejection``) and with nominal devices at every corner (row
+       ``supply_rejection_corners``).
    * - S2
      - The model has only mux nonlinearity and a slew limit, so its THD
        sweep reports about the mux's -73 dB where the output stage gives

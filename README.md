@@ -22,8 +22,8 @@ crosses near the differential loop's 5 MHz.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), taken
-from `signoff run signoff/sagvane.toml` as `make check` runs it, on
-2026-12-25 on this tree. The worst value over the corners tt, ss_cold and
+from `signoff run signoff/sagvane.toml` in the `.ci/run` of this tree on a
+clean clone, on 2026-12-25 (2 min 56 s on 8 cores). The worst value over the corners tt, ss_cold and
 ff_hot is given, at the vicm values that the row names.
 
 | Row | Limit | Worst, schematic | Where |
@@ -34,6 +34,7 @@ ff_hot is given, at the vicm values that the row names.
 | Gain error, mean and 3 sigma of 30 samples | within 1% | -0.22% | ff_hot, vicm 2.15 V |
 | THD, 2 Vpp differential at 10 kHz | at most -66 dB | -88.3 dB | tt, vicm 2.15 V |
 | Rejection of a 100 kHz supply tone, 30 samples | at least 50 dB | 62.3 dB | tt |
+| Same, nominal devices, zero and full-scale input of both signs | at least 50 dB | 63.4 dB | ss_cold |
 | Off-channel pin leakage | at most 5 nA | 1.87 nA | ff_hot |
 | Differential phase margin | at least 55 deg | 66.0 deg | ff_hot, vicm 2.15 V |
 | Common-mode phase margin | at least 50 deg | 67.6 deg | ff_hot, vicm 2.15 V |
