@@ -48,6 +48,10 @@ if [ "$status" -ne 0 ] && [ "${cases_failed:-0}" -eq 0 ]; then
 fi
 
 # Run sign-off on each configuration
+if [ "$#" -eq 0 ]; then
+    echo "no sign-off configuration was given"
+    failed=$((failed + 1))
+fi
 for config in "$@"; do
     echo "== signoff run $config"
     signoff run "$config" 2>&1 | tee "build/$(basename "$config" .toml).signoff.txt"
