@@ -83,9 +83,10 @@ foreach modeindex 1 2
     let loop = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop)
     let loop_deg = cph(loop)*180/pi
-    * Each measure has its own name, since a failed one keeps an old value
     set tag = {$mode}_{$loop}
     wrdata loop_{$tag}.txt loop_db loop_deg
+
+    * Give each measure its own name, since a failed one keeps an old value
     meas ac unity_{$tag} when loop_db=0 fall=1
     meas ac phase_{$tag} find loop_deg at=unity_{$tag}
     meas ac low_{$tag} find loop_db at=10k
