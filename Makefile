@@ -1,17 +1,20 @@
 # Sagvane build and checks
 
 CELLS := esd monitor lshift tgate idle rnet ota cmfb bias
+LAYOUTS := ota cmfb rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(LAYOUTS:%=build/gds/%.gds)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists channel plots test check clean
+.PHONY: all schematics netlists layout channel plots test check clean
 
 all: channel
 
-# Type out every leaf schematic from its table
+# Type out the regular rnet schematic from its table
 schematics:
-	tclsh cells/schematics.tcl
+	tclsh cells/rnet.tcl
 
 netlists: $(NETLISTS)
 
@@ -24,6 +27,18 @@ build/netlist/%.spice: cells/%.sch
 	@xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< || true
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* failed, see $@.log"; cat $@.log; rm -f $@; exit 1; }
 	@echo "netlisted $*"
+
+layout: $(GDS)
+
+# Draw one block in Magic
+# Each layout script runs in build/gds and writes CELL.gds there. Magic can
+# exit 0 after a failed script, so the run is judged by the GDS it writes.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || true
+	@test -s $@ || { echo "layout of $* failed, see $(@D)/$*.log"; tail -n 20 $(@D)/$*.log; exit 1; }
+	@echo "drew $*"
 
 channel: netlists
 	signoff sim signoff/sagvane.toml channel --corner tt

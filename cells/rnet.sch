@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Gain resistors} -300 -500 0 0 0.4 0.4 {}
-T {Typed out by schematics.tcl from its table, edit it there} -300 -540 0 0 0.2 0.2 {}
+T {Typed out by rnet.tcl from its table, edit it there} -300 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -380 0 0 {name=p1 lab=mxp}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=mxn}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=vxp}

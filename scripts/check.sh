@@ -6,15 +6,15 @@ mkdir -p build
 passed=0
 failed=0
 
-# Check that the committed schematics are the ones their tables type out
+# Check that the committed rnet schematic is the one its table types out
 echo "== schematics"
 fresh=$(mktemp -d)
-cp cells/schematics.tcl "$fresh/"
-if tclsh "$fresh/schematics.tcl" >/dev/null && diff -r -x schematics.tcl "$fresh" cells >/dev/null; then
-    echo "schematics match cells/schematics.tcl"
+cp cells/rnet.tcl "$fresh/"
+if tclsh "$fresh/rnet.tcl" >/dev/null && cmp -s "$fresh/rnet.sch" cells/rnet.sch; then
+    echo "rnet.sch matches cells/rnet.tcl"
     passed=$((passed + 1))
 else
-    echo "schematics differ from cells/schematics.tcl, run make schematics"
+    echo "rnet.sch differs from cells/rnet.tcl, run make schematics"
     failed=$((failed + 1))
 fi
 rm -rf "$fresh"
