@@ -21,15 +21,18 @@ Vs3p s3p 0 {vicm-0.225}
 Vs3n s3n 0 {vicm+0.225}
 
 * Select one channel at a time, 4 us each, every switch open 0.2 us between
-Vsel0 ssel0 0 pwl(0 {dvdd} 4u {dvdd} 4.001u 0)
+* At 16.6 us sel3 falls and sel0 rises on one edge, with no gap, to show how
+* long the two channels overlap when a driver gives no gap.
+Vsel0 ssel0 0 pwl(0 {dvdd} 4u {dvdd} 4.001u 0 16.6u 0 16.601u {dvdd})
 Vsel1 ssel1 0 pwl(0 0 4.2u 0 4.201u {dvdd} 8.2u {dvdd} 8.201u 0)
 Vsel2 ssel2 0 pwl(0 0 8.4u 0 8.401u {dvdd} 12.4u {dvdd} 12.401u 0)
-Vsel3 ssel3 0 pwl(0 0 12.6u 0 12.601u {dvdd})
+Vsel3 ssel3 0 pwl(0 0 12.6u 0 12.601u {dvdd} 16.6u {dvdd} 16.601u 0)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)
-tran 5n 16.6u
+save v(outp) v(outn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(avdd)
++ v(xdut.xopen.en0) v(xdut.xopen.enb0) v(xdut.xopen.en3) v(xdut.xopen.enb3)
+tran 5n 17u
 
 * Average the output at the end of each window
 let out = v(outp) - v(outn)
@@ -66,5 +69,26 @@ echo "route_error_ch1_pct = $&err1"
 echo "route_error_ch2_pct = $&err2"
 echo "route_error_ch3_pct = $&err3"
 echo "route_error_pct = $&worst"
+
+* Time the overlap of channels 3 and 0 on the shared edge at avdd/2
+* A positive figure is an overlap of the two channels' gates.
+meas tran rail find v(avdd) at=16.5u
+let half = rail/2
+meas tran nmos_off when v(xdut.xopen.en3)=$&half fall=1 td=16.5u
+meas tran nmos_on when v(xdut.xopen.en0)=$&half rise=1 td=16.5u
+meas tran pmos_off when v(xdut.xopen.enb3)=$&half rise=1 td=16.5u
+meas tran pmos_on when v(xdut.xopen.enb0)=$&half fall=1 td=16.5u
+let nmos_overlap = (nmos_off - nmos_on)*1e9
+let pmos_overlap = (pmos_off - pmos_on)*1e9
+let overlap = nmos_overlap
+if pmos_overlap > overlap
+  let overlap = pmos_overlap
+end
+let turn_off = (nmos_off - 16.6e-6)*1e9
+if (pmos_off - 16.6e-6)*1e9 > turn_off
+  let turn_off = (pmos_off - 16.6e-6)*1e9
+end
+echo "same_edge_overlap_ns = $&overlap"
+echo "turn_off_ns = $&turn_off"
 .endc
 .end

@@ -29,8 +29,9 @@ set num_threads=1
 let worst = -1000
 
 * Drive each off channel differentially and from each pin alone
-* A symmetric gate cancels a differential tone, so the single-pin drive is
-* the one that shows the coupling.
+* Each side couples through its own switch into its own mux line, so a
+* differential tone reaches the output as a differential error. The figure is
+* an estimate while the switch coupling is the channel's estimated wire load.
 foreach channel 1 2 3
   foreach drive 1 2 3
     foreach source vs1p vs1n vs2p vs2n vs3p vs3n

@@ -7,7 +7,12 @@
 .option method=gear reltol=1e-5 rshunt=1e12
 
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
-+ sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
++ sel0 sel1 sel2 sel3 avdd dvdd avss sagvane
+
+* Tie the IP's avss to the bench ground through a source that can ring it
+* The sources, loads and vocm stay on the bench ground, as they would on a
+* board whose ground is apart from the IP's.
+Vavss avss 0 dc 0 ac 0
 
 Vs0p s0p 0 1.65
 Vs0n s0n 0 1.65
@@ -27,8 +32,10 @@ Vsel3 ssel3 0 0
 set num_threads=1
 let worst_avdd = 1000
 let worst_dvdd = 1000
+let worst_avss = 1000
 let zero_avdd = 1000
 let zero_dvdd = 1000
+let zero_avss = 1000
 
 * Sweep the input common mode and zero or full-scale input of both signs
 * A full-scale input carries current through the mux, so a supply tone that
@@ -49,6 +56,7 @@ foreach cm 1.15 1.65 2.15
     * Apply the tone on avdd
     alter @vavdd[acmag] = 1
     alter @vdvdd[acmag] = 0
+    alter @vavss[acmag] = 0
     ac lin 1 100k 100k
     let rej = real(db(abs(v(avdd))) - db(abs(v(outp) - v(outn)) + 1e-20))
     if rej < worst_avdd
@@ -63,6 +71,7 @@ foreach cm 1.15 1.65 2.15
     * Apply the tone on dvdd
     alter @vavdd[acmag] = 0
     alter @vdvdd[acmag] = 1
+    alter @vavss[acmag] = 0
     ac lin 1 100k 100k
     let rej = real(db(abs(v(dvdd))) - db(abs(v(outp) - v(outn)) + 1e-20))
     if rej < worst_dvdd
@@ -73,6 +82,21 @@ foreach cm 1.15 1.65 2.15
         let zero_dvdd = rej
       end
     end
+
+    * Apply the tone on avss
+    alter @vavdd[acmag] = 0
+    alter @vdvdd[acmag] = 0
+    alter @vavss[acmag] = 1
+    ac lin 1 100k 100k
+    let rej = real(db(abs(v(avss))) - db(abs(v(outp) - v(outn)) + 1e-20))
+    if rej < worst_avss
+      let worst_avss = rej
+    end
+    if $half = 0
+      if rej < zero_avss
+        let zero_avss = rej
+      end
+    end
   end
 end
 
@@ -80,10 +104,15 @@ let worst = worst_avdd
 if worst_dvdd < worst
   let worst = worst_dvdd
 end
+if worst_avss < worst
+  let worst = worst_avss
+end
 echo "avdd_db = $&worst_avdd"
 echo "dvdd_db = $&worst_dvdd"
+echo "avss_db = $&worst_avss"
 echo "avdd_zero_input_db = $&zero_avdd"
 echo "dvdd_zero_input_db = $&zero_dvdd"
+echo "avss_zero_input_db = $&zero_avss"
 echo "rejection_db = $&worst"
 .endc
 .end

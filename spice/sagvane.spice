@@ -89,4 +89,20 @@ Cw_cmc cmc avss 5f
 Cw_nb nb avss 20f
 Cw_pb pb avss 10f
 Cw_vocm vocm avss 20f
+* Couple each side of every switch across its open gate
+* The kit's off MOS has almost no drain-to-source capacitance, so the mux
+* would isolate perfectly without these. Until the mux is drawn, each side
+* carries 7.2 fF: metal1 sidewall coupling of 28.7 aF/um at 1 um spacing
+* (the kit's Magic extraction rule) along the facing drain and source strips
+* of the 36 um, 4-finger NMOS (1.7 fF) and the 108 um, 12-finger PMOS (5.5 fF).
+Cx_0p c0p mxp 7.2f
+Cx_0n c0n mxn 7.2f
+Cx_1p c1p mxp 7.2f
+Cx_1n c1n mxn 7.2f
+Cx_2p c2p mxp 7.2f
+Cx_2n c2n mxn 7.2f
+Cx_3p c3p mxp 7.2f
+Cx_3n c3n mxn 7.2f
+Cx_ip vocm mxp 7.2f
+Cx_in vocm mxn 7.2f
 .ends sagvane_open
