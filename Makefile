@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists layout channel plots test check clean
+.PHONY: all schematics netlists layout channel crossings plots test check clean
 
 all: channel
 
@@ -42,6 +42,10 @@ build/gds/%.gds: layout/%.tcl
 
 channel: netlists
 	signoff sim signoff/sagvane.toml channel --corner tt
+
+# Run the crossing corners outside CI and keep the log for doc/crossings.rst
+crossings: netlists layout
+	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.txt
 
 # Draw the datasheet plots from runs at tt; gnuplot is Debian's gnuplot-nox
 plots: netlists
