@@ -48,11 +48,12 @@ crossings: netlists layout
 	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.txt
 
 # Draw the datasheet plots from runs at tt; gnuplot is Debian's gnuplot-nox
-plots: netlists
+plots: netlists layout
 	signoff sim signoff/sagvane.toml settle --corner tt
 	signoff sim signoff/sagvane.toml stability --corner tt
 	signoff sim signoff/sagvane.toml startup --corner tt
 	gnuplot doc/plots/plots.gp
+	klayout -zz -r doc/plots/layout.py
 
 test:
 	tclsh tests/all.tcl
