@@ -6,16 +6,19 @@ S {}
 E {}
 T {Fully differential two-stage OTA} -520 -560 0 0 0.4 0.4 {}
 T {PMOS loads, 10u/1u at 10 uA, 1:1 with the cmc diode} -110 -380 0 0 0.2 0.2 {}
-T {input pair, 12u/1u at 10 uA each for gm1 about 128 uA/V} -110 -140 0 0 0.2 0.2 {}
-T {tail, 40u/4u, two units of the bias diode, 20 uA} 30 40 0 0 0.2 0.2 {}
+T {input pair, 12u/1u at 10 uA each
+for gm1 about 128 uA/V} -80 -115 0 0 0.2 0.2 {}
+T {tail, 40u/4u, two units of the bias diode, 20 uA} 80 10 0 0 0.2 0.2 {}
 T {second stage, 120u/1u at 60 uA for gm2 about 0.6 mA/V} -700 -380 0 0 0.2 0.2 {}
 T {sinks, 120u/4u, six units, 60 uA} -700 60 0 0 0.2 0.2 {}
-T {nulling resistor, 1u x 15.21u rppd, 4 kOhm,
-above 1/gm2 (2.2 kOhm at ff_hot) at every corner} -330 -280 0 0 0.2 0.2 {}
-T {Miller capacitor, 28.87u square cap_cmim, 1.25 pF,
-gm1/(3 2 pi Cc) near 5 MHz} -400 -170 0 0 0.2 0.2 {}
+T {R1, 1u x 15.21u rppd, 4 kOhm,
+above 1/gm2 at every corner
+(2.2 kOhm at ff_hot)} -370 -295 0 0 0.2 0.2 {}
+T {C1, 28.87u square cap_cmim,
+1.25 pF, gm1/(3 2 pi Cc) near 5 MHz} -430 -115 0 0 0.2 0.2 {}
 T {second stage and sinks, matched to M6 and M8} 470 -380 0 0 0.2 0.2 {}
-T {nulling resistor and Miller capacitor, matched to R1 and C1} 190 -280 0 0 0.2 0.2 {}
+T {R2 and C2, matched
+to R1 and C1} 250 -295 0 0 0.2 0.2 {}
 N -440 -400 -160 -400 {lab=avdd}
 N -160 -400 0 -400 {lab=avdd}
 N 0 -400 160 -400 {lab=avdd}
