@@ -43,6 +43,7 @@ proc place {name device x y args} {
 # row and gates above it, each at the level given for its net, and reach
 # their terminals through metal2 risers. The generator's gate vias are left
 # out, so that the risers below the row can cross the lower gate contacts.
+# The offsets follow the generator's geometry of hv devices.
 proc row {name device w l y source pattern drains gates below above extra} {
     global rows
     set pitch [expr {$l + 0.38}]
@@ -137,17 +138,19 @@ set yLoad 26.54
 set ySecond 39.16
 
 # Spines and passives, mirrored about the centre line
-set xOut 21.0
-set xG2 11.0
-set xRes 15.0
-set xCap 42.0
-set yCap 20.0
+set xOutput 21.0
+set xFirst 11.0
+set xResistor 15.0
+set xCapacitor 42.0
+set yCapacitor 20.0
+set yPlate 30.0
+set resistorLength 15.21
 
 # Second stage M6, M7, each on its own side of the centre line
 row second sg13_hv_pmos 10 1 $ySecond avdd {D 6 6 6 6 6 6 7 7 7 7 7 7 D} \
     {6 outn 7 outp} {6 g2n 7 g2p} \
     {avdd 0 outn 1 outp 1} {g2n 0 g2p 0 dummy 0} \
-    [dict create below.avdd {-tie tie} below.outn -$xOut below.outp $xOut]
+    [dict create below.avdd {-tie tie} below.outn -$xOutput below.outp $xOutput]
 set tieSecond [dict get $rows second tie]
 
 # PMOS loads M4, M5, common centroid
@@ -155,19 +158,19 @@ row load sg13_hv_pmos 2.5 1 $yLoad avdd {D 4 5 5 4 D} \
     {4 g2n 5 g2p} {4 cmc 5 cmc} \
     {avdd 0 g2n 1 g2p 2} {cmc 0 dummy 0} \
     [dict create below.avdd [list -$tieSecond $tieSecond] \
-        below.g2n -$xG2 below.g2p $xG2]
+        below.g2n -$xFirst below.g2p $xFirst]
 
 # Input pair M1, M2, common centroid, dummy gates on the tail
 row input sg13_hv_nmos 3 1 $yInput tail {D 1 2 2 1 D} \
     {1 g2n 2 g2p} {1 vxp 2 vxn D tail} \
     {tail 0 g2n 1 g2p 2} {vxn 0 vxp 1 tail 2} \
-    [dict create below.g2n -$xG2 below.g2p $xG2 below.tail 0 above.tail 0]
+    [dict create below.g2n -$xFirst below.g2p $xFirst below.tail 0 above.tail 0]
 
 # Tail M3 and sinks M8, M9, common centroid
 row mirror sg13_hv_nmos 10 4 $yMirror avss {D 8 9 8 9 8 9 3 3 9 8 9 8 9 8 D} \
     {8 outn 9 outp 3 tail} {8 nb 9 nb 3 nb} \
     {avss 0 outn 1 outp 2 tail 3} {nb 0 dummy 0} \
-    [dict create below.avss {-tie tie} below.outn -$xOut below.outp $xOut below.tail 0]
+    [dict create below.avss {-tie tie} below.outn -$xOutput below.outp $xOutput below.tail 0]
 
 # Join the input pair's ring to the mirror row's
 set link [expr {[dict get $rows input bottom] - 1.8 - 0.8 * 3}]
@@ -191,11 +194,11 @@ foreach side {-1 1} {
 spine 0 [level mirror below.tail] [level input above.tail] \
     [list [level mirror below.tail] [level input below.tail] [level input above.tail]]
 foreach side {-1 1} net {g2n g2p} {
-    spine [expr {$side * $xG2}] [level input below.$net] [level second above.$net] \
+    spine [expr {$side * $xFirst}] [level input below.$net] [level second above.$net] \
         [list [level input below.$net] [level load below.$net] [level second above.$net]]
 }
 foreach side {-1 1} net {outn outp} {
-    spine [expr {$side * $xOut}] [level mirror below.$net] [level second below.$net] \
+    spine [expr {$side * $xOutput}] [level mirror below.$net] [level second below.$net] \
         [list [level mirror below.$net] [level second below.$net]]
 }
 
@@ -203,23 +206,25 @@ foreach side {-1 1} net {outn outp} {
 # Both resistors reach their first-stage output spines at one height.
 set hints {}
 foreach side {-1 1} index {1 2} {
-    set x [expr {$side * $xRes}]
+    set x [expr {$side * $xResistor}]
+    set end [expr {$resistorLength / 2 + 0.24}]
     set upper [level load below.g2n]
-    set yRes [expr {$upper - 7.845}]
-    set lower [expr {$yRes - 7.845}]
-    place R$index rppd $x $yRes w 1 l 15.21 bar 0
+    set yResistor [expr {$upper - $end}]
+    set lower [expr {$yResistor - $end}]
+    place R$index rppd $x $yResistor w 1 l $resistorLength bar 0
     via via2 $x $upper
-    rect metal3 [expr {$x + $side * 0.2}] [expr {$upper - 0.2}] [expr {$side * ($xG2 + 0.2)}] [expr {$upper + 0.2}]
-    via via3 [expr {$side * $xG2}] $upper
+    rect metal3 [expr {$x + $side * 0.2}] [expr {$upper - 0.2}] [expr {$side * ($xFirst + 0.2)}] [expr {$upper + 0.2}]
+    via via3 [expr {$side * $xFirst}] $upper
     stack $x $lower 2 6
-    rect metal6 $x [expr {$lower - 0.9}] [expr {$side * $xCap}] [expr {$lower + 0.9}]
-    foreach value [list [expr {$x - 0.68}] [expr {$yRes - 8.215}] [expr {$x + 0.68}] [expr {$yRes + 8.215}]] {
+    rect metal6 $x [expr {$lower - 0.9}] [expr {$side * $xCapacitor}] [expr {$lower + 0.9}]
+    set poly [expr {$resistorLength / 2 + 0.43 + 0.18}]
+    foreach value [list [expr {$x - 0.68}] [expr {$yResistor - $poly}] [expr {$x + 0.68}] [expr {$yResistor + $poly}]] {
         lappend hints [format %.3fum $value]
     }
 
-    place C$index cap_cmim [expr {$side * $xCap}] $yCap w 28.87 l 28.87
-    via via4 [expr {$side * $xOut}] 30.0
-    rect metal5 [expr {$side * ($xOut - 0.5)}] 29.5 [expr {$side * ($xCap - 12.0)}] 30.5
+    place C$index cap_cmim [expr {$side * $xCapacitor}] $yCapacitor w 28.87 l 28.87
+    via via4 [expr {$side * $xOutput}] $yPlate
+    rect metal5 [expr {$side * ($xOutput - 0.5)}] [expr {$yPlate - 0.5}] [expr {$side * ($xCapacitor - 12.0)}] [expr {$yPlate + 0.5}]
 }
 
 # Mark the resistors with EXTBlock
@@ -239,7 +244,7 @@ pin cmc metal3 0 [level load above.cmc]
 pin nb metal3 0 [level mirror above.nb]
 pin avdd metal3 0 [level second below.avdd]
 pin avss metal3 0 [level mirror below.avss]
-pin outn metal4 -$xOut 0
-pin outp metal4 $xOut 0
+pin outn metal4 -$xOutput 0
+pin outp metal4 $xOutput 0
 
 gds write ota
