@@ -1,7 +1,7 @@
 * Sagvane OTA open-loop gain, loaded as in the channel
 
 .option method=gear reltol=1e-5
-.param vicm=1.65
+.param vxcm=1.65
 
 Xdut vxp vxn outp outn cmc nb avdd 0 ota
 
@@ -11,8 +11,8 @@ Ibias avdd nb dc 10u
 XMbias nb nb 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 
 * Drive the inputs differentially through the source resistance
-Vinp sinp 0 dc {vicm} ac 0.5
-Vinn sinn 0 dc {vicm} ac 0.5 180
+Vinp sinp 0 dc {vxcm} ac 0.5
+Vinn sinn 0 dc {vxcm} ac 0.5 180
 Rinp sinp vxp 50
 Rinn sinn vxn 50
 
