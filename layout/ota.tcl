@@ -59,6 +59,7 @@ proc row {name device w l y source pattern drains gates below above extra} {
         }
     }
     set nf [llength $fingers]
+    puts "drawing row $name: $pattern"
     place $name $device 0 $y w $w l $l nf $nf guard 1 viagate 0
     set tie [expr {$nf * $pitch / 2.0 + 0.51}]
     set top [expr {$y + $w / 2.0}]
@@ -203,6 +204,7 @@ foreach side {-1 1} net {outn outp} {
 }
 
 # Place the nulling resistors and Miller capacitors
+puts "placing R1, R2, C1 and C2"
 # Both resistors reach their first-stage output spines at one height.
 set hints {}
 foreach side {-1 1} index {1 2} {
@@ -247,4 +249,5 @@ pin avss metal3 0 [level mirror below.avss]
 pin outn metal4 -$xOutput 0
 pin outp metal4 $xOutput 0
 
+puts "writing ota.gds"
 gds write ota
