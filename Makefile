@@ -1,7 +1,7 @@
 # Sagvane build and checks
 
 CELLS := esd monitor lshift tgate idle rnet ota cmfb bias
-LAYOUTS := ota cmfb rnet
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -29,6 +29,16 @@ else
     failed=$((failed + 1))
 fi
 
+# Draw every block's layout from its script
+echo "== layout"
+rm -rf build/gds
+if make --no-print-directory layout; then
+    passed=$((passed + 1))
+else
+    echo "layout failed"
+    failed=$((failed + 1))
+fi
+
 # Run the measurement tests and count their cases
 echo "== tcl tests"
 tclsh tests/all.tcl | tee build/tcl.txt
