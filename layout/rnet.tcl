@@ -78,7 +78,6 @@ foreach unit $row {
     dict set half $unit [expr {$length / 2}]
     incr column
 }
-set row_width [expr {$column * $pitch}]
 
 # Add EXTBlock over each resistor body and its contacts
 # Magic's GDS style writes no EXTBlock for rppd, so each device cell gets a
@@ -92,48 +91,50 @@ foreach unit $row {
     set hinted($cell) 1
 }
 
-# Return the y of a unit's terminal pad edge, inner or outer
-proc pad {unit side edge} {
+# Return the y of a terminal pad's inner edge, as the generator draws it
+proc pad {unit side} {
     global half
-    set offset [expr {$edge eq "inner" ? 0.055 : 0.425}]
-    set y [expr {[dict get $half $unit] + $offset}]
+    set y [expr {[dict get $half $unit] + 0.055}]
     expr {$side eq "top" ? $y : -$y}
 }
 
 # Tie the dummies' terminals to their guard rings
 foreach unit $dummies {
     set x [dict get $centre $unit]
-    foreach side {top bottom} sign {1 -1} {
-        set y1 [expr {$sign * ([dict get $half $unit] + 0.1)}]
-        set y2 [expr {$sign * ([dict get $half $unit] + 1.0)}]
-        paint_box m1 [expr {$x - 0.3}] [expr {min($y1, $y2)}] [expr {$x + 0.3}] [expr {max($y1, $y2)}]
-    }
+    set y1 [expr {[dict get $half $unit] + 0.1}]
+    set y2 [expr {[dict get $half $unit] + 1.0}]
+    paint_box m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    paint_box m1 [expr {$x - 0.3}] -$y2 [expr {$x + 0.3}] -$y1
 }
 
-# Paint each strap as a Metal1 track with a Metal2 stub down to every terminal
-# Tracks start above the longest unit's guard ring, one per net in each channel.
-set ring [expr {76.88 / 2 + 1.07}]
-set index(top) 0
-set index(bottom) 0
+# Paint each strap as a Metal1 track with a Metal2 stub to every terminal
+# The tracks of a channel start clear of the taller units' guard ring.
+set ring [expr {[tcl::mathfunc::max {*}[dict values $half]] + 1.07}]
+set count(top) 0
+set count(bottom) 0
 foreach {net terminals} $straps {
     set side [lindex $terminals 1]
     set sign [expr {$side eq "top" ? 1 : -1}]
-    set y [expr {$sign * ($ring + $channel_gap + $track_width / 2 + $index($side) * $track_pitch)}]
-    incr index($side)
+    set offset [expr {$ring + $channel_gap + $track_width / 2 + $count($side) * $track_pitch}]
+    set y [expr {$sign * $offset}]
+    set far [expr {$sign * ($offset + $track_width / 2)}]
+    incr count($side)
+
     set xs {}
     foreach {unit terminal} $terminals {
         set x [dict get $centre $unit]
         lappend xs $x
-        set inner [pad $unit $terminal inner]
-        set y1 [expr {min($inner, $y)}]
-        set y2 [expr {max($inner, $y)}]
-        paint_box m2 [expr {$x - $stub_width / 2}] [expr {$y1 - ($sign < 0 ? $track_width / 2 : 0)}] \
-            [expr {$x + $stub_width / 2}] [expr {$y2 + ($sign > 0 ? $track_width / 2 : 0)}]
+        set near [pad $unit $terminal]
+        paint_box m2 [expr {$x - $stub_width / 2}] [expr {min($near, $far)}] \
+            [expr {$x + $stub_width / 2}] [expr {max($near, $far)}]
         paint_box via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 
     # Run port tracks to the left edge of the block
-    set left [expr {min([tcl::mathfunc::min {*}$xs] - $stub_width / 2, [lsearch $ports $net] >= 0 ? 0 : 1e9)}]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - $stub_width / 2}]
+    if {$net in $ports} {
+        set left 0
+    }
     set right [expr {[tcl::mathfunc::max {*}$xs] + $stub_width / 2}]
     paint_box m1 $left [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
     set track($net) [list $left $y]
