@@ -94,10 +94,10 @@ test layout_rules-2.1 {N+ 22 um from the only tie fails LU.b, a p+ in an n-well 
     list $status [worst $output] [counts $output] [regexp {FAILED, 1 violations$} $output]
 } -result {1 22.00 {1 0 0 0 0 0} 1}
 
-test layout_rules-2.2 {Metal1 at 0.2 um beside a 0.32 um line fails M1.e} -body {
+test layout_rules-2.2 {Metal1 at 0.2 um beside a 0.32 um line and between two wide lines fails M1.e twice} -body {
     lassign [rules [layout layout_metal1_space]] status output
     list $status [counts $output]
-} -result {1 {0 1 0 0 0 0}}
+} -result {1 {0 2 0 0 0 0}}
 
 test layout_rules-2.3 {Metal3 at 0.23 um beside a 0.5 um line fails Mn.e} -body {
     lassign [rules [layout layout_metal3_space]] status output
