@@ -81,11 +81,12 @@ foreach unit $row {
 
 # Add EXTBlock over each resistor body and its contacts
 # Magic's GDS style writes no EXTBlock for rppd, so each device cell gets a
-# mask hint over its poly grown by 0.18 um, as the style itself intends.
+# mask hint where the kit's own PCell draws it, 0.2 um past the body's sides
+# and 0.18 um past the poly ends.
 foreach unit $row {
     set cell [instance list celldef $unit]
     if {[info exists hinted($cell)]} continue
-    set x [expr {$width / 2 + 0.18}]
+    set x [expr {$width / 2 + 0.2}]
     set y [expr {[dict get $half $unit] + 0.43 + 0.18}]
     cellname property $cell MASKHINTS_EXTBLOCK "-$x -$y $x $y"
     set hinted($cell) 1
