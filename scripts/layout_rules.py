@@ -34,9 +34,9 @@ SPACING_RULES = [
 ]
 
 # Vertices of the disc used to grow the ties
-# The polygon is drawn one grid step inside the disc, so that after rounding
-# it still lies within it. It falls short of a 20 um disc by at most 2 nm,
-# which never passes a real violation.
+# The polygon is drawn one database unit inside the disc, so that after
+# rounding it still lies within it. It falls short of the disc by at most two
+# units (2 nm in the kit's GDS), so it never passes a real violation.
 DISC_POINTS = 1024
 
 

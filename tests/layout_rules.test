@@ -94,22 +94,27 @@ test layout_rules-2.1 {N+ 22 um from the only tie fails LU.b, a p+ in an n-well 
     list $status [worst $output] [counts $output] [regexp {FAILED, 1 violations$} $output]
 } -result {1 22.00 {1 0 0 0 0 0} 1}
 
-test layout_rules-2.2 {Metal1 at 0.2 um beside a 0.32 um line and between two wide lines fails M1.e twice} -body {
+test layout_rules-2.2 {N+ with no substrate tie at all fails LU.b for each area} -body {
+    lassign [rules [layout layout_no_tie]] status output
+    list $status [regexp -line {^  LU\.b +no substrate tie} $output] [counts $output]
+} -result {1 1 {2 0 0 0 0 0}}
+
+test layout_rules-2.3 {Metal1 at 0.2 um beside a 0.32 um line and between two wide lines fails M1.e twice} -body {
     lassign [rules [layout layout_metal1_space]] status output
     list $status [counts $output]
 } -result {1 {0 2 0 0 0 0}}
 
-test layout_rules-2.3 {Metal3 at 0.23 um beside a 0.5 um line fails Mn.e} -body {
+test layout_rules-2.4 {Metal3 at 0.23 um beside a 0.5 um line fails Mn.e} -body {
     lassign [rules [layout layout_metal3_space]] status output
     list $status [counts $output]
 } -result {1 {0 0 1 0 0 0}}
 
-test layout_rules-2.4 {Metal2 at 0.5 um beside a 12 um block fails the 10 um rule} -body {
+test layout_rules-2.5 {Metal2 at 0.5 um beside a 12 um block fails the 10 um rule} -body {
     lassign [rules [layout layout_metal2_block_space]] status output
     list $status [counts $output]
 } -result {1 {0 0 0 0 1 0}}
 
-test layout_rules-2.5 {TopMetal2 at 4 um between 6 um lines over 60 um fails TM2.bR} -body {
+test layout_rules-2.6 {TopMetal2 at 4 um between 6 um lines over 60 um fails TM2.bR} -body {
     lassign [rules [layout layout_topmetal2_space]] status output
     list $status [counts $output]
 } -result {1 {0 0 0 0 0 1}}
