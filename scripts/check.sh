@@ -39,6 +39,15 @@ else
     failed=$((failed + 1))
 fi
 
+# Measure latch-up tie distance and wide-metal spacing on every drawn block
+echo "== layout rules"
+if "${PYTHON_EXE:-python3}" scripts/layout_rules.py build/gds/*.gds; then
+    passed=$((passed + 1))
+else
+    echo "layout rules failed"
+    failed=$((failed + 1))
+fi
+
 # Run the measurement tests and count their cases
 echo "== tcl tests"
 tclsh tests/all.tcl | tee build/tcl.txt
