@@ -2,13 +2,19 @@
 
 .option method=gear reltol=1e-5 rshunt=1e12
 
-* Drive the bias and CMFB alone, outputs through 1 kohm
+* Drive the CMFB alone, outputs through 1 kohm
 Vavdd avdd 0 {vdd}
 Vcmfb_supply avdd_cmfb avdd 0
-Vibias ibias_src 0 {vdd}
-Iibias ibias_src ibias 10u
-Xbias ibias nb pb avdd 0 bias
 Xcmfb outp outn vocm cmc nb pb avdd_cmfb 0 cmfb
+
+* Bias it with the bias cell's mirror built from kit devices
+* The cell's 2 kohm link to nb carries no current and is left out, so the
+* bench holds the CMFB alone when the bias cell is not drawn.
+Vibias ibias_src 0 {vdd}
+Iibias ibias_src nb 10u
+XMN0 nb nb 0 0 sg13_hv_nmos w=20u l=4u ng=4
+XMN1 pb nb 0 0 sg13_hv_nmos w=20u l=4u ng=4
+XMP0 pb pb avdd avdd sg13_hv_pmos w=10u l=1u ng=2
 Vvocm vocm_src 0 1.65
 Rvocm vocm_src vocm 50
 Voutp outp_src 0 1.65
