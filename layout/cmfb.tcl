@@ -121,38 +121,22 @@ set pair_b_pattern {D MB1 MB2 MB2 MB1 D}
 # Place the tails, 60u/4u each as two halves of six 5 um fingers
 foreach row {1 2} {
     set x -64.38
-    set y [set tail${row}_y]
     set count 0
     foreach name [set tail${row}_pattern] {
         incr count
-        if {$name eq "D"} {
-            set x [device T${row}D$count nmos 5 4 2 $x $y]
-        } else {
-            set x [device T${row}$name$count nmos 5 4 6 $x $y]
-        }
+        set fingers [expr {$name eq "D" ? 2 : 6}]
+        set x [device T$row$name$count nmos 5 4 $fingers $x [set tail${row}_y]]
     }
     set tail${row}_end $x
 }
 
 # Place the pairs, 84u/2u each as two halves of six 7 um fingers
-set x -73.76
-set count 0
-foreach name [concat $pair_a_pattern] {
-    incr count
-    if {$name eq "D"} {
-        set x [device PA$name$count nmos 7 2 2 $x $pair_y]
-    } else {
-        set x [device PA$name$count nmos 7 2 6 $x $pair_y]
-    }
-}
-set x 1.0
-set count 0
-foreach name $pair_b_pattern {
-    incr count
-    if {$name eq "D"} {
-        set x [device PB$name$count nmos 7 2 2 $x $pair_y]
-    } else {
-        set x [device PB$name$count nmos 7 2 6 $x $pair_y]
+foreach {group x} {A -73.76 B 1.0} {
+    set count 0
+    foreach name [set pair_[string tolower $group]_pattern] {
+        incr count
+        set fingers [expr {$name eq "D" ? 2 : 6}]
+        set x [device P$group$name$count nmos 7 2 $fingers $x $pair_y]
     }
 }
 
@@ -192,11 +176,11 @@ foreach row {1 2} {
     foreach name [set tail${row}_pattern] {
         incr count
         if {$name eq "D"} {
-            dummy T${row}D$count $level(avss)
+            dummy T$row$name$count $level(avss)
         } else {
-            strips T${row}$name$count 0 $level($tail_net($name))
-            strips T${row}$name$count 1 $level(avss)
-            set level(nb) [gates T${row}$name$count 1]
+            strips T$row$name$count 0 $level($tail_net($name))
+            strips T$row$name$count 1 $level(avss)
+            set level(nb) [gates T$row$name$count 1]
         }
     }
     track $level(sa1) [expr {$column(sa1) - 0.2}] [set tail${row}_end]
