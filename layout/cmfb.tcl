@@ -88,7 +88,7 @@ proc track {y x1 x2} {
     rect metal3 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
 }
 
-# Channel columns, metal2, one a net
+# Give each net a metal2 column beside the rows
 set column(avss) -76
 set column(avdd) -77
 set column(cmc) -78
@@ -103,14 +103,14 @@ set column(sb1) 77
 set column(sb2) 78
 set column(outn) 79
 
-# Rows, bottom to top
+# Set the rows, bottom to top
 set tail2_y -3.09
 set tail1_y 5.09
 set pair_y 13.27
 set pmos_y 23.45
 set res_y -5.0
 
-# Row patterns
+# Set the row patterns
 # D is a dummy; each tail is split in two halves over two rows so that
 # all four tails share one centroid.
 set tail1_pattern {D MTA1 MTB1 MTB2 MTA2 D}
@@ -139,10 +139,11 @@ foreach {group x} {A -73.76 B 1.0} {
         set x [device P$group$name$count nmos 7 2 $fingers $x $pair_y]
     }
 }
+puts "placed the tails and pairs"
 
 # Place MD and MF side by side
-set x [device MD pmos 5 1 2 -9.8 $pmos_y]
-device MF pmos 4.85 1 10 [expr {$x + 1.0}] [expr {$pmos_y + 0.075}]
+set md_right [device MD pmos 5 1 2 -9.8 $pmos_y]
+set mf_right [device MF pmos 4.85 1 10 [expr {$md_right + 1.0}] [expr {$pmos_y + 0.075}]]
 
 # Place each degeneration resistor as four 34 um segments in series
 set x -95.48
@@ -160,7 +161,7 @@ foreach name {RB4 RB3 RB2 RB1} {
     set x [expr {$x + 2.12}]
 }
 
-# Tail rows: drain tracks, avss in the middle, nb on the top gate row
+# Wire the tail rows: drain tracks, avss in the middle, nb on the top gates
 set tail_net(MTA1) sa1
 set tail_net(MTA2) sa2
 set tail_net(MTB1) sb1
@@ -196,7 +197,7 @@ foreach row {1 2} {
     tie -64.38 $level(avss) -1 0
 }
 
-# Pair row: drain and source tracks, outp and outn on top, vocm below
+# Wire the pair row: drains and sources, outp and outn on top, vocm below
 set cy [expr {$pair_y + 4.09}]
 set level(cmc) [expr {$cy + 2.7}]
 set level(avdd) [expr {$cy + 1.8}]
@@ -250,7 +251,7 @@ via2 $column(avss_right) $level(avss)
 tie -73.76 $level(avss) -1 0
 tie 1.0 $level(avss) -1 0
 
-# PMOS row: cmc drains and MD's gate, avdd sources and rings, pb on MF
+# Wire MD and MF: cmc drains and MD's gate, avdd sources and rings, pb
 set cy [expr {$pmos_y + 3.09}]
 set level(cmc) [expr {$cy + 1.0}]
 set level(avdd) [expr {$cy - 1.0}]
@@ -260,19 +261,19 @@ foreach name {MD MF} {
 }
 set level(gate) [gates MD 1]
 set level(pb) [gates MF -1]
-set right [expr {[lindex $dev(MF) 0] + 7.41}]
-track $level(cmc) [expr {$column(cmc) - 0.2}] $right
-track $level(avdd) [expr {$column(avdd) - 0.2}] $right
-track $level(gate) [expr {$column(cmc) - 0.2}] -6.02
-track $level(pb) [expr {$column(pb) - 0.2}] $right
+track $level(cmc) [expr {$column(cmc) - 0.2}] $mf_right
+track $level(avdd) [expr {$column(avdd) - 0.2}] $mf_right
+track $level(gate) [expr {$column(cmc) - 0.2}] $md_right
+track $level(pb) [expr {$column(pb) - 0.2}] $mf_right
 foreach net {cmc avdd pb} {
     via2 $column($net) $level($net)
 }
 via2 $column(cmc) $level(gate)
 tie -9.8 $level(avdd) -1 0
-tie -5.02 $level(avdd) -1 0
+tie [expr {$md_right + 1.0}] $level(avdd) -1 0
+puts "wired the rows"
 
-# Resistor heads: series straps on metal2, ends to metal3
+# Join the resistor segments on metal2 and take their ends to metal3
 set top [expr {$res_y + 17.99 + 17.24}]
 set bottom [expr {$res_y + 17.99 - 17.24}]
 foreach {first second side} {RA1 RA2 bottom RA2 RA3 top RA3 RA4 bottom RB1 RB2 bottom RB2 RB3 top RB3 RB4 bottom} {
@@ -291,6 +292,8 @@ foreach {name net rise} {RA1 sa1 2.0 RA4 sa2 1.0 RB1 sb1 2.0 RB4 sb2 1.0} {
         track [expr {$top + $rise}] [expr {$column($net) - 0.2}] $x
     }
 }
+
+# Tie the resistor rings to avss
 set ring [expr {$res_y - 0.4}]
 tie $res(RA1) $res_y 0 -1
 tie $res(RB1) $res_y 0 -1
@@ -299,7 +302,7 @@ track $ring [expr {$column(avss_right) - 0.2}] $res(RB1)
 via2 $column(avss) $ring
 via2 $column(avss_right) $ring
 
-# Channel columns on metal2
+# Draw the columns
 foreach net [array names column] {
     set x $column($net)
     rect metal2 [expr {$x - 0.15}] [expr {$res_y - 0.8}] [expr {$x + 0.15}] 33.5
@@ -316,6 +319,7 @@ foreach net {outp outn vocm cmc nb pb avdd avss} {
 }
 
 gds write cmfb
+puts "wrote cmfb.gds"
 
 # Add EXTBlock over the resistors
 # This Magic leaves EXTBlock (111/0) out of the GDS, and without it the
