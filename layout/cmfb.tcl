@@ -161,6 +161,12 @@ foreach name {RB4 RB3 RB2 RB1} {
     set x [expr {$x + 2.12}]
 }
 
+# Add EXTBlock over the resistor cell
+# Magic's GDS style writes no EXTBlock for rppd, so the segments' cell gets a
+# mask hint where the kit's own PCell draws it, 0.2 um past the body's sides
+# and 0.18 um past the poly ends.
+cellname property [instance list celldef RA1] MASKHINTS_EXTBLOCK "-0.7 -17.61 0.7 17.61"
+
 # Wire the tail rows: drain tracks, avss in the middle, nb on the top gates
 set tail_net(MTA1) sa1
 set tail_net(MTA2) sa2
@@ -320,27 +326,4 @@ foreach net {outp outn vocm cmc nb pb avdd avss} {
 
 gds write cmfb
 puts "wrote cmfb.gds"
-
-# Add EXTBlock over the resistors
-# This Magic leaves EXTBlock (111/0) out of the GDS, and without it the
-# kit's decks see no rppd. KLayout adds it in each resistor cell over the
-# body (PolyRes) and its poly heads, grown by the kit's 0.18 um enclosure.
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-count = 0
-for cell in layout.each_cell():
-    resistor = db.Region(cell.shapes(layout.layer(128, 0)))
-    if resistor.is_empty():
-        continue
-    poly = db.Region(cell.shapes(layout.layer(5, 0)))
-    block = (poly.interacting(resistor) + resistor).merged().sized(round(0.18 / layout.dbu))
-    cell.shapes(layout.layer(111, 0)).insert(block)
-    count += 1
-layout.write(sys.argv[1])
-print(f"EXTBlock in {count} resistor cells")
-}
-puts [exec $::env(PYTHON_EXE) -c $extblock cmfb.gds]
 quit -noprompt
