@@ -46,10 +46,12 @@ Xota vxp vxn outp outn cmc nb avdd avss ota
 Xcmfb senp senn vocm cmc nb pb avdd avss cmfb
 Xbias ibias nb pb avdd avss bias
 
-* Load every net with its estimated wiring
-* No block is drawn yet. Each net carries a guess of its routing capacitance
-* to avss: 5 fF for a short local net, 40 fF for the mux bus that runs past
-* all five gates, 20 fF for the pin and output lines.
+* Load every net between the blocks with its estimated wiring
+* The OTA, CMFB and rnet are drawn, so their own wiring comes from their
+* extracted netlists. The routing between blocks is not drawn yet, so each
+* net here carries a guess of its routing capacitance to avss: 5 fF for a
+* short local net, 40 fF for the mux bus that runs past all five gates,
+* 20 fF for the pin and output lines.
 Cw_in0p in0p avss 20f
 Cw_in0n in0n avss 20f
 Cw_in1p in1p avss 20f
