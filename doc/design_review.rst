@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below came with a failing case worked
 by hand. The table gives the project's answer to each and the testbench or
 run that covers it. Rows R1 to R10 come from the first review, rows S1 to S4
-from a second reading of the plan and the specification.
+from a second reading of the plan and the specification, and rows T1 to T9
+from the review of the first landed channel, which read its netlists and
+waveforms and simulated the crossing corners on a copy.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +94,9 @@ from a second reading of the plan and the specification.
      - The resistors alone give about 250 uV rms of output noise.
      - minor
      - The plan states the estimate. There is no noise row.
-     - No ``.noise`` run is made yet. It is listed in ``signoff/pending``.
+     - ``noise`` integrates the differential output noise from 10 Hz to
+       1 GHz with ``.noise`` at every corner and prints it as an estimate
+       (357 uV rms at tt with the core extracted). No row limits it.
    * - R10
      - One 2 um by 20 um rppd has 0.28% sigma, not 0.05%.
      - minor
@@ -142,3 +146,95 @@ from a second reading of the plan and the specification.
      - The idle rows hold the specification's margins.
      - ``stability`` in idle mode (rows ``idle_dm_phase_margin`` at 55 and
        ``idle_cm_phase_margin`` at 50 degrees).
+   * - T1
+     - The irregular leaf schematics were typed out by a script as a grid of
+       devices joined by labels, so the circuit could not be read from them
+       and an edit in xschem was lost at the next run of the script.
+     - serious
+     - esd, monitor, lshift, tgate, idle, bias, ota and cmfb are drawn
+       schematics placed by topology, each the source of its netlist, with
+       the reason for each size beside its device. Only the regular rnet
+       array is still typed out, by ``cells/rnet.tcl`` beside it.
+     - The sorted netlists of the drawn cells were compared once with those
+       of the typed-out cells: the same devices on the same nets (cmfb with
+       its new sizes, see T3). ``make check`` compares ``rnet.sch`` with its
+       generator.
+   * - T2
+     - The isolation figure was numerical noise (-172 dB), because the
+       kit's off MOS has no drain-to-source capacitance and every wire load
+       went to avss.
+     - serious
+     - Each side of every switch carries 7.2 fF across it in the channel's
+       wire loads, derived from the kit's metal1 sidewall coupling along the
+       switch's drain and source strips, until the mux is drawn. The
+       testbench's comment on differential drive was corrected.
+     - ``isolation`` (stretch row), marked as an estimate: -85 dB at tt.
+   * - T3
+     - At ss_cold with an output at 1.16 V, each CMFB tail had 48 mV of
+       vds above vdsat.
+     - serious
+     - The pair devices are six times wider (84u/2u), so their gate-source
+       voltage is lower, and the tails carry 30 uA. No NMOS source was
+       shortened, to keep the mirror error.
+     - ``headroom`` prints vds minus vdsat of every device of ota, cmfb and
+       bias at full scale of both signs and both ends of vicm (row
+       ``headroom``, at least 100 mV at every corner, and in the crossing
+       run). Worst 124 mV at ss_cold, on the CMFB tails.
+   * - T4
+     - A CMFB pair steered 52.8% of its tail at 0.5 V at ff, -40 C, 3.6 V
+       with bcs passives, and 51.9% at ss, -40 C, 3.0 V with bcs passives.
+     - serious
+     - With G_cmfb held by the f_cm/f_dm row, the steered share falls only
+       with more tail current, so the tails went from 23 uA to 30 uA with
+       35 kOhm of degeneration, and the fixed source MF to 50 uA.
+     - ``signoff/cmfb.toml`` holds ``cmfb_steer_max`` and ``cmfb_steer_min``
+       on the extracted CMFB at tt, ss_cold, ff_hot and both failing
+       crossings. Worst 40.0% at ff, -40 C, 3.6 V with bcs passives.
+   * - T5
+     - A 100 kHz tone between the IP's avss and the bench ground gave
+       56.2 dB in the worst mismatch sample at tt, and the testbench rang
+       only avdd and dvdd.
+     - serious
+     - ``psrr`` rings avss as well, with the sources, loads and vocm on the
+       bench ground, and its figure is the worst of the three supplies.
+     - ``supply_rejection`` (30 samples at tt) and
+       ``supply_rejection_corners``. avss is the thinnest supply, at
+       56.2 dB in the worst sample.
+   * - T6
+     - The leak testbench never put more than 1 V across an off switch, and
+       its operating point at 2.4 and 1.9 V failed at ff_hot and fell back
+       to a transient one.
+     - minor
+     - Seven states, each reached by a transient ramp from an operating
+       point at 1.65 V: the selected channel at 1.9/1.4 V and 2.4/1.9 V
+       against off pins at 0.9 V, at 0.9/1.4 V and 1.9/1.4 V against off
+       pins at 2.4 V, off pins split, and every channel off with all pins at
+       0.9 V and at 2.4 V.
+     - ``off_leakage``: 1.87 nA at ff_hot, set by the ESD clamps.
+   * - T7
+     - At ff_hot an off pin held at avdd + 0.3 V moved the selected output
+       by 1.6% of full scale, and at -0.3 V by 0.44%.
+     - minor
+     - None in the ESD stage. The off PMOS conducts once its pin passes
+       avdd, and the clamp would have to sink about 0.4 mA at 0.1 V forward
+       to hold the gate's side below avdd, which a grounded-gate clamp
+       cannot do without far more leakage. The datasheet states the
+       behaviour.
+     - ``overvoltage`` at every corner: 1.57% above avdd and 0.43% below
+       avss at ff_hot, with 30 uA into the pin.
+   * - T8
+     - With sel0 falling and sel1 rising on one edge, the new channel's gate
+       passed avdd/2 up to 0.9 ns before the old one's.
+     - minor
+     - The datasheet asks for every select low for at least 20 ns between
+       channels, one clock of the select logic. Turn-off takes at most
+       11.3 ns (the level shifter's flip at ss_cold with avdd 3.6 V).
+     - ``channel`` changes sel3 and sel0 on one edge and prints the overlap
+       and the turn-off time: 0.75 ns of overlap at ff_hot and a 1.1 ns gap
+       at ss_cold.
+   * - T9
+     - Row R9 said that no ``.noise`` run was made, while the ``noise``
+       testbench ran.
+     - minor
+     - Row R9 names the testbench and its figure.
+     - This table.
