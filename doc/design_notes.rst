@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note records a design failure that was met while the first-cut channel
-was built, its cause and the fix. Block figures come from block testbenches
-run outside CI. Channel figures come from ``signoff sim`` or ``signoff run``
-on the schematic.
+Each note records a design failure that was met while the channel was
+built and its core drawn, its cause and the fix. Block figures come from
+block testbenches run outside CI with ``signoff sim``. Channel figures come
+from ``signoff sim`` or ``signoff run``, on the schematic unless the note
+says extracted.
 
 Amplifier core
 --------------
@@ -30,6 +31,59 @@ CMFB tail out of saturation
    1.15 V. The pairs went back to 14u/2u, which leaves 0.23 V against a
    saturation voltage of about 0.19 V. This is the thinnest headroom in the
    channel.
+
+CMFB tail still too close to triode, and pairs steering over half a tail
+   The ``headroom`` testbench gave 45.5 mV above vdsat on the CMFB tails at
+   ss_cold with an output at 1.15 V (92 mV at tt), and the ``cmfb``
+   testbench gave 52.8% and 51.9% of a tail steered at 0.5 V at the two
+   cold crossings with bcs passives. The tail's vdsat is set by the 20u/4u,
+   10 uA bias unit, so headroom had to come from the pairs' gate drive. The
+   steered share is about 0.5 V times G_cmfb/2 over the tail current, and
+   G_cmfb is held by the f_cm/f_dm row, so only more tail current could
+   lower it. Four attempts were simulated:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pair
+        - Tail
+        - Degeneration
+        - Worst share
+        - Headroom, ss_cold
+        - f_cm/f_dm
+      * - 28u/2u
+        - 30 uA
+        - 143 squares
+        - 36.7%
+        - 62 mV
+        - not run
+      * - 84u/2u
+        - 30 uA
+        - 147 squares
+        - 37.7%
+        - 123 mV
+        - not run
+      * - 84u/2u
+        - 30 uA
+        - 132 squares
+        - 41.3%
+        - 125 mV
+        - 0.865 to 1.199
+      * - 84u/2u, 12 fingers
+        - 30 uA, 12 fingers
+        - 136 squares (35 kOhm)
+        - 40.3%
+        - 124 mV
+        - 0.845 to 1.173
+
+   The last is built. The fixed source MF grew to 48.5u for the 50 uA excess,
+   and the supply current rose from 0.255 mA to 0.285 mA.
+
+CMFB tails that did not mirror the bias unit
+   The first 60u/4u tails were drawn as four 15 um fingers. They moved the
+   output common mode by -33 mV and cut the headroom at ss_cold to 95 mV,
+   because 15 um fingers do not mirror the bias unit's 5 um fingers. The
+   tails are now twelve 5 um fingers, like the unit.
 
 Gain 0.25% high at tt
    The rin of the first cut assumed 200 Ohm of gate resistance, and the
@@ -77,6 +131,40 @@ Channels on during the avdd ramp
    A 55 fF cap_cmim from avdd to the monitor's sense node lifts it with the
    supply, so hold follows avdd from about 0.7 V. A 55 fF cap_cmim from avdd
    to each latch's xb node makes the latch power up off.
+
+Layout
+------
+
+rppd without EXTBlock
+   Magic's GDS style for the kit wrote no EXTBlock (111/0) over rppd,
+   because it writes the resistor body only as PolyRes. The kit's LVS deck
+   then found no resistor. Each layout script gives its resistor cells an
+   EXTBlock mask hint where the kit's own cell draws it, 0.2 um past the
+   body's sides and 0.18 um past the poly ends.
+
+Gate ends that failed the pSD rules
+   The OTA's devices were first generated with one gate contact per finger
+   (``botc 0``), which drew gate ends that failed pSD.i, pSD.i1, pSD.j and
+   pSD.j1 on 76 fingers. Both gate contacts are kept, the generator's gate
+   vias are left out, and via1 is placed on the top contacts only.
+
+Gate via on a thin contact
+   The OTA's own via1 on a gate contact failed V1.c and V1.c1, because the
+   contact's metal1 is only 0.16 um tall. A 0.21 um metal1 pad is painted
+   under each via, as the generator does.
+
+Input-pair dummies that LVS kept
+   With their gates on avss and their drains and sources on the tail, the
+   input pair's dummies were not dropped by LVS (6 NMOS against 5). Their
+   gates now sit on the tail, so each dummy is shorted and dropped.
+
+Spacing check blind between two wide lines
+   The project's own wide-metal spacing check first used KLayout's
+   shielding, which reported nothing between two lines that were both
+   wide. Shielding is off, and two tests fail if it is turned back on. The
+   kit's KLayout deck shows the same blindness (two wide Metal1 lines at
+   0.2 um gave no M1.e), so the project's own check is the one that covers
+   it. No drawn block has such a pair.
 
 Simulation
 ----------
