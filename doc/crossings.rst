@@ -1,0 +1,304 @@
+Crossing corners
+================
+
+The corners that CI runs pair slow devices with the cold end and fast devices
+with the hot end. The runs recorded here cross them over the specification's
+ranges, once, outside CI. Run them with ``make crossings``, which runs
+``signoff run crossings/crossings.toml`` and keeps its log in
+``build/crossings.txt``.
+
+The crossing run simulates every block from its schematic, with the
+channel's estimated loads on the nets between blocks, so that the
+``headroom`` testbench can probe each device by name. The drawn core adds
+its extracted wiring in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - avdd
+     - dvdd
+     - Temperature
+     - Passives
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - typical
+   * - ff_cold
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+     - typical
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - sf_cold
+     - sf
+     - 3.6 V
+     - 1.08 V
+     - -40 C
+     - typical
+   * - fs_hot
+     - fs
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - typical
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 125 C
+     - wcs
+   * - ff_cold_bcs
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+     - bcs
+
+Each testbench is the shortest one of its block: ``channel`` (tgate),
+``settle``, ``thd`` with vicm swept from 1.15 to 2.15 V in 0.25 V steps,
+``gain`` with nominal devices (rnet), ``psrr`` with nominal devices,
+``leak`` (esd), ``stability`` (ota, idle), ``supply`` (bias), ``lshift``,
+``cmfb``, ``sequence`` (monitor), ``startup`` and ``headroom``. The rows
+hold the same limits as in CI.
+
+Results
+-------
+
+Every row was met at every crossing, in the run of 2026-12-25 at commit
+13437bd (828 s on four cores, ``SIGNOFF PASS``). The table gives the worst
+figure at each crossing over the row's vicm values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - ff_hot_low
+     - sf_cold
+     - fs_hot
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_cold_bcs
+   * - Channel route error (%)
+     - at most 1
+     - 0.069
+     - 0.031
+     - 0.048
+     - 0.021
+     - 0.044
+     - 0.064
+     - 0.020
+     - 0.012
+   * - 0.1% settling (ns)
+     - at most 1000
+     - 259
+     - 213
+     - 230
+     - 216
+     - 255
+     - 200
+     - 275
+     - 195
+   * - THD, vicm 1.15 to 2.15 V (dB)
+     - at most -66
+     - -86.9
+     - -100.5
+     - -87.0
+     - -97.9
+     - -92.0
+     - -82.6
+     - -98.9
+     - -99.6
+   * - Gain error, nominal (%)
+     - within 1
+     - -0.086
+     - 0.089
+     - -0.085
+     - 0.078
+     - -0.064
+     - -0.086
+     - 0.057
+     - 0.049
+   * - Supply rejection, worst supply (dB)
+     - at least 50
+     - 55.3
+     - 65.4
+     - 57.8
+     - 65.8
+     - 57.5
+     - 57.2
+     - 65.4
+     - 64.5
+   * - Off-pin leakage (nA)
+     - at most 5
+     - 0.74
+     - 0.03
+     - 1.19
+     - 0.01
+     - 0.59
+     - 0.01
+     - 1.87
+     - 0.03
+   * - Differential margin (deg)
+     - at least 55
+     - 67.2
+     - 67.1
+     - 65.5
+     - 67.8
+     - 66.6
+     - 66.1
+     - 68.0
+     - 65.5
+   * - Common-mode margin (deg)
+     - at least 50
+     - 66.6
+     - 73.6
+     - 62.6
+     - 73.8
+     - 66.4
+     - 69.5
+     - 70.4
+     - 69.9
+   * - f_cm/f_dm
+     - 0.8 to 1.25
+     - 1.10 to 1.12
+     - 0.88 to 0.89
+     - 1.16 to 1.18
+     - 0.90 to 0.91
+     - 1.08 to 1.10
+     - 0.99 to 1.00
+     - 0.99 to 1.01
+     - 0.96 to 0.97
+   * - Idle differential margin (deg)
+     - at least 55
+     - 68.4
+     - 68.3
+     - 66.7
+     - 68.9
+     - 67.8
+     - 67.4
+     - 69.0
+     - 66.8
+   * - Idle common-mode margin (deg)
+     - at least 50
+     - 67.5
+     - 74.3
+     - 63.6
+     - 74.5
+     - 67.2
+     - 70.3
+     - 71.1
+     - 70.8
+   * - Supply current (mA)
+     - at most 0.6
+     - 0.282
+     - 0.284
+     - 0.283
+     - 0.283
+     - 0.283
+     - 0.282
+     - 0.284
+     - 0.284
+   * - Level shifter flip (ns)
+     - at most 200
+     - 7.6
+     - 1.9
+     - 3.9
+     - 8.8
+     - 4.5
+     - 5.9
+     - 2.8
+     - 1.8
+   * - CMFB largest steered share (%)
+     - at most 50
+     - 33.4
+     - 36.8
+     - 37.1
+     - 36.4
+     - 33.8
+     - 39.8
+     - 31.3
+     - 40.3
+   * - CMFB closing share (%)
+     - at least 20
+     - 33.1
+     - 36.6
+     - 36.6
+     - 36.4
+     - 33.4
+     - 39.8
+     - 30.9
+     - 40.1
+   * - Channels on at once in power-up
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Requested channel on after power-up
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Start-up (us)
+     - at most 20
+     - 9.0
+     - 11.7
+     - 7.9
+     - 12.9
+     - 8.7
+     - 14.2
+     - 12.4
+     - 10.3
+   * - Least headroom in ota, cmfb, bias (mV)
+     - at least 100
+     - 148
+     - 222
+     - 236
+     - 158
+     - 210
+     - 128
+     - 239
+     - 223
+
+The thinnest figures are the supply rejection at ss_hot (55.3 dB, set by
+the avss tone), the THD at ss_cold_bcs near vicm 1.9 V (-82.6 dB, set by the
+mux), and the headroom at ss_cold_bcs (128 mV, on the CMFB tails). The
+common-mode steered share peaks at ff_cold_bcs (40.3%), which CI also holds
+on the extracted CMFB in its own configuration.
+
+Failures
+--------
+
+The earlier CMFB steered 52.8% of a tail at ff_cold_bcs and 51.9% at
+ss_cold_bcs, and left 45.5 mV of headroom on its tails at ss_cold. Both were
+mended by the resize in the design notes, and ``signoff/cmfb.toml`` keeps
+those two crossings as corners of its own. No other block stopped working or
+missed a row at a crossing.
