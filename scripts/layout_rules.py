@@ -35,9 +35,13 @@ SPACING_RULES = [
 
 # Vertices of the disc used to grow the ties
 # The polygon is drawn one database unit inside the disc, so that after
-# rounding it still lies within it. It falls short of the disc by at most two
-# units (2 nm in the kit's GDS), so it never passes a real violation.
-DISC_POINTS = 1024
+# rounding it still lies within it. Its flats fall short of the disc by
+# r (1 - cos(pi/256)), 1.5 nm at 20 um, so it never passes a real violation.
+# A finer disc made one growth of the CMFB's ties take 48 s against 4 s.
+DISC_POINTS = 256
+
+# Resolution of the worst distance, um
+RESOLUTION = 0.005
 
 
 class LayoutError(Exception):
@@ -77,13 +81,16 @@ def grow(ties, distance, dbu):
 
 
 def worst_tie_distance(active, ties, dbu):
-    # Bisect for the smallest growth of the ties that covers every N+ area
+    # Bisect for the smallest growth of the ties that covers every N+ area,
+    # within the rule's reach where it holds
     if ties.is_empty():
         return math.inf
-    box = active.bbox() + ties.bbox()
-    low = 0.0
-    high = math.hypot(box.width(), box.height()) * dbu
-    while high - low > dbu:
+    if (active - grow(ties, TIE_REACH, dbu)).is_empty():
+        low, high = 0.0, TIE_REACH
+    else:
+        box = active.bbox() + ties.bbox()
+        low, high = TIE_REACH, math.hypot(box.width(), box.height()) * dbu
+    while high - low > RESOLUTION:
         middle = (low + high) / 2
         if (active - grow(ties, middle, dbu)).is_empty():
             high = middle
