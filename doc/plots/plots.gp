@@ -1,7 +1,7 @@
 # Sagvane datasheet plots
 
-# The plots are made by "make plots" from signoff sim runs at tt on the
-# schematic, and committed beside this script.
+# The plots are made by "make plots" from signoff sim runs at tt, with the
+# OTA, CMFB and rnet extracted, and committed beside this script.
 runs = 'build/signoff'
 settle = runs.'/sagvane.sim.settle/spec/settle/tt_vicm_1.15/settle.txt'
 loop = runs.'/sagvane.sim.stability/spec/stability/tt_vicm_1.15/'
@@ -13,7 +13,7 @@ set key top right
 
 # Plot the 2 V differential step
 set output 'doc/plots/settle.png'
-set title 'Differential output step, tt, vicm 1.15 V, schematic'
+set title 'Differential output step, tt, vicm 1.15 V, core extracted'
 set xlabel 'time (us)'
 set ylabel 'outp - outn (V)'
 plot settle using ($1*1e6):($2-$3) skip 1 with lines lw 2 title 'outp - outn', \
@@ -22,7 +22,7 @@ plot settle using ($1*1e6):($2-$3) skip 1 with lines lw 2 title 'outp - outn', \
 
 # Plot both loop gains
 set output 'doc/plots/loop.png'
-set title 'Loop gain by Tian''s method, tt, vicm 1.15 V, schematic'
+set title 'Loop gain by Tian''s method, tt, vicm 1.15 V, core extracted'
 set logscale x
 set format x '10^{%T}'
 set xlabel 'frequency (Hz)'
@@ -42,7 +42,7 @@ set ytics mirror
 
 # Plot the start-up after the supply ramp
 set output 'doc/plots/startup.png'
-set title 'Start-up, avdd ramp over 5 us then dvdd, tt, schematic'
+set title 'Start-up, avdd ramp over 5 us then dvdd, tt, core extracted'
 set xlabel 'time (us)'
 set ylabel 'voltage (V)'
 plot startup using ($1*1e6):2 skip 1 with lines lw 2 title 'outp', \
