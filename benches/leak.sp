@@ -4,7 +4,7 @@
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/inputs.spice
-.option method=gear reltol=1e-5 abstol=1e-15 rshunt=1e12
+.option method=gear reltol=1e-5 rshunt=1e12
 
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane

@@ -177,3 +177,10 @@ Operating points that did not converge
    a few pA at any node, under a thousandth of the leakage limit. The gain
    testbench now sweeps its two input levels in one DC sweep, so that the
    second point starts from the first solution.
+
+Leakage testbench that fell back to a transient operating point
+   With ``abstol=1e-15``, the leak testbench's operating point at ff_hot
+   failed gmin and source stepping and came from ngspice's transient
+   fallback, which signoff reported. The default abstol of 1 pA still
+   resolves the nA currents it measures, and with it the operating point
+   converges. The figure did not move (1.87 nA).

@@ -168,7 +168,8 @@ waveforms and simulated the crossing corners on a copy.
        wire loads, derived from the kit's metal1 sidewall coupling along the
        switch's drain and source strips, until the mux is drawn. The
        testbench's comment on differential drive was corrected.
-     - ``isolation`` (stretch row), marked as an estimate: -85 dB at tt.
+     - ``isolation`` (stretch row), marked as an estimate: -84.1 dB at
+       ss_cold in the CI run.
    * - T3
      - At ss_cold with an output at 1.16 V, each CMFB tail had 48 mV of
        vds above vdsat.
@@ -198,8 +199,9 @@ waveforms and simulated the crossing corners on a copy.
      - ``psrr`` rings avss as well, with the sources, loads and vocm on the
        bench ground, and its figure is the worst of the three supplies.
      - ``supply_rejection`` (30 samples at tt) and
-       ``supply_rejection_corners``. avss is the thinnest supply, at
-       56.2 dB in the worst sample.
+       ``supply_rejection_corners``. avss is the thinnest supply. With the
+       resized CMFB and the core extracted, the worst sample gives 58.1 dB
+       in the CI run.
    * - T6
      - The leak testbench never put more than 1 V across an off switch, and
        its operating point at 2.4 and 1.9 V failed at ff_hot and fell back
@@ -210,7 +212,8 @@ waveforms and simulated the crossing corners on a copy.
        against off pins at 0.9 V, at 0.9/1.4 V and 1.9/1.4 V against off
        pins at 2.4 V, off pins split, and every channel off with all pins at
        0.9 V and at 2.4 V.
-     - ``off_leakage``: 1.87 nA at ff_hot, set by the ESD clamps.
+     - ``off_leakage``: 1.87 nA at ff_hot, set by the ESD clamps, the same
+       in every state.
    * - T7
      - At ff_hot an off pin held at avdd + 0.3 V moved the selected output
        by 1.6% of full scale, and at -0.3 V by 0.44%.
@@ -220,8 +223,9 @@ waveforms and simulated the crossing corners on a copy.
        to hold the gate's side below avdd, which a grounded-gate clamp
        cannot do without far more leakage. The datasheet states the
        behaviour.
-     - ``overvoltage`` at every corner: 1.57% above avdd and 0.43% below
-       avss at ff_hot, with 30 uA into the pin.
+     - ``overvoltage``, a testbench without a row that CI does not run:
+       ``signoff sim signoff/sagvane.toml overvoltage --corner ff_hot`` gave
+       1.57% above avdd and 0.43% below avss, with 30 uA into the pin.
    * - T8
      - With sel0 falling and sel1 rising on one edge, the new channel's gate
        passed avdd/2 up to 0.9 ns before the old one's.

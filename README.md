@@ -68,32 +68,39 @@ The datasheet in `doc/datasheet.rst` gives the full figures and curves.
 
 ## Build and check
 
-You need ngspice 45, xschem, Tcl 8.6 with tcllib, the IHP SG13G2 kit in
+You need ngspice 45, xschem, Magic, KLayout with its Python module (found
+through `$PYTHON_EXE`), Tcl 8.6 with tcllib, the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool, which is
-installed on the team's machines. `make plots` also needs gnuplot
-(Debian's gnuplot-nox).
+installed on the team's machines. `make plots` also needs gnuplot (Debian's
+gnuplot-nox).
 
 | Command | What it does |
 | --- | --- |
 | `make` | netlists every leaf cell from its schematic and runs the channel testbench at tt, printing its figures |
-| `make check` | builds everything from source, runs the Tcl measurement tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line `check: N passed, N failed` |
+| `make layout` | draws the OTA, CMFB and rnet with their Magic scripts into `build/gds/` |
+| `make check` | builds the netlists and layouts from source, measures the latch-up and wide-metal spacing rules on the layouts, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line `check: N passed, N failed` |
+| `make crossings` | runs the crossing corners outside CI (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
+| `make plots` | redraws the datasheet curves and layout pictures from runs at tt |
 
 `.ci/run` installs the Debian packages it uses and calls `make check`.
 
 `signoff` judges the design, and only a run whose last line reads
-`SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because
-the rows and parts listed in `signoff/pending` are not built or not met yet.
-While you design, `signoff sim signoff/sagvane.toml BENCH --corner tt` runs
-one testbench at one corner.
+`SIGNOFF PASS` is signed off. The channel's run ends in `SIGNOFF OPEN`,
+because the rows and parts listed in `signoff/pending` are not built yet.
+The OTA, CMFB, rnet and headroom configurations end in `SIGNOFF PASS`. While
+you design, `signoff sim signoff/sagvane.toml BENCH --corner tt` runs one
+testbench at one corner.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
-| `cells/` | the leaf cells as xschem schematics, typed out by `cells/schematics.tcl` from its tables (edit the tables, then `make schematics`) |
+| `cells/` | the leaf cells as drawn xschem schematics, except the regular rnet array, which `cells/rnet.tcl` types out from its table (edit the table, then `make schematics`) |
+| `layout/` | one Magic script for each drawn block (ota, cmfb, rnet) |
 | `spice/` | the channel `sagvane`, hand-written SPICE above the leaves |
-| `benches/` | the ngspice testbenches, one a row, with their shared sources and loads |
-| `scripts/` | the Tcl measurements of settling, THD and start-up, and the check driver |
-| `tests/` | tcltest cases of the measurements, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the design notes and the plots |
+| `benches/` | the ngspice testbenches, with their shared sources and loads |
+| `scripts/` | the Tcl measurements of settling, THD and start-up, the layout rule measurement and the check driver |
+| `tests/` | tcltest cases of the measurements and of the layout rule measurement, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the channel, one for each drawn block, and the headroom row on the schematic), the copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing run, which CI does not run |
+| `doc/` | the datasheet, the crossing record, the design review table, the design notes and the plots |
