@@ -7,7 +7,8 @@ picks one channel, and an inverting fully differential amplifier with a gain
 of -2 drives the ADC's 4 pF per side. Common-mode feedback comes from two
 source-degenerated differential-difference pairs whose combined
 transconductance is one third of the input pair's, so the common-mode loop
-crosses near the differential loop's 5 MHz.
+crosses near the differential loop's 5 MHz. The OTA, the CMFB and the gain
+resistors are drawn in Magic and simulated from their extracted netlists.
 
 ```
  in0p/in0n --[esd]x2--[tgate]--+
@@ -21,37 +22,43 @@ crosses near the differential loop's 5 MHz.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), taken
-from `signoff run signoff/sagvane.toml` in the `.ci/run` of this tree on a
-clean clone, on 2026-12-25 (2 min 56 s on 8 cores). The worst value over the corners tt, ss_cold and
-ff_hot is given, at the vicm values that the row names.
+Every figure below is from `signoff run` in the `.ci/run` of commit bd3dbb5
+on a clean clone, on 2026-12-25 (21 min 55 s on 8 cores). The channel rows
+simulate the OTA, CMFB and rnet from their extracted netlists and the other
+blocks from their schematics ("core extracted"). The worst value over the
+corners tt, ss_cold and ff_hot is given, at the vicm values that the row
+names.
 
-| Row | Limit | Worst, schematic | Where |
-| --- | --- | --- | --- |
-| Channel route error, tt (main_tt) | at most 1% | 0.0033% | tt |
-| Channel route error (main) | at most 1% | 0.020% | ff_hot |
-| 0.1% settling of a 2 V step | at most 1000 ns | 233 ns | ss_cold, vicm 2.15 V |
-| Gain error, mean and 3 sigma of 30 samples | within 1% | -0.22% | ff_hot, vicm 2.15 V |
-| THD, 2 Vpp differential at 10 kHz | at most -66 dB | -88.3 dB | tt, vicm 2.15 V |
-| Rejection of a 100 kHz supply tone, 30 samples | at least 50 dB | 62.3 dB | tt |
-| Same, nominal devices, zero and full-scale input of both signs | at least 50 dB | 63.4 dB | ss_cold |
-| Off-channel pin leakage | at most 5 nA | 1.87 nA | ff_hot |
-| Differential phase margin | at least 55 deg | 66.0 deg | ff_hot, vicm 2.15 V |
-| Common-mode phase margin | at least 50 deg | 67.6 deg | ff_hot, vicm 2.15 V |
-| Supply current | at most 0.6 mA | 0.255 mA | tt |
-| Start-up after a 5 us supply ramp | at most 20 us | 13.5 us | tt |
-| Off-channel isolation at 1 MHz (stretch) | at most -70 dB | below -170 dB | ss_cold |
-| f_cm over f_dm | 0.8 to 1.25 | 0.87 | ss_cold, vicm 2.15 V |
-| Idle differential phase margin | at least 55 deg | 67.3 deg | ff_hot |
-| Idle common-mode phase margin | at least 50 deg | 68.6 deg | ff_hot |
-| Level shifter flip, dvdd 1.08 V | at most 200 ns | 11.3 ns | ss_cold, avdd 3.6 V |
-| Channels on at once in any power-up order | at most 1 | 1 | every corner |
+| Row | Limit | Worst | Netlist | Where |
+| --- | --- | --- | --- | --- |
+| Channel route error, tt (main_tt) | at most 1% | 0.0039% | core extracted | tt |
+| Channel route error (main) | at most 1% | 0.021% | core extracted | ff_hot |
+| 0.1% settling of a 2 V step | at most 1000 ns | 277 ns | core extracted | ff_hot, vicm 2.15 V |
+| Gain error, mean and 3 sigma of 30 samples | within 1% | 0.27% | core extracted | ss_cold, vicm 1.15 V |
+| THD, 2 Vpp differential at 10 kHz | at most -66 dB | -88.3 dB | core extracted | tt, vicm 2.15 V |
+| Rejection of a 100 kHz tone on avdd, dvdd or avss, 30 samples | at least 50 dB | 58.1 dB | core extracted | tt |
+| Same, nominal devices, zero and full-scale input of both signs | at least 50 dB | 58.5 dB | core extracted | ss_cold |
+| Off-channel pin leakage | at most 5 nA | 1.87 nA | core extracted | ff_hot |
+| Differential phase margin | at least 55 deg | 62.3 deg | core extracted | ff_hot, vicm 2.15 V |
+| Common-mode phase margin | at least 50 deg | 65.5 deg | core extracted | ff_hot, vicm 2.15 V |
+| Supply current | at most 0.6 mA | 0.285 mA | core extracted | tt |
+| Start-up after a 5 us supply ramp | at most 20 us | 13.5 us | core extracted | tt |
+| Off-channel isolation at 1 MHz (stretch, estimate) | at most -70 dB | -84.1 dB | core extracted | ss_cold |
+| f_cm over f_dm | 0.8 to 1.25 | 0.83 to 1.18 | core extracted | ss_cold, ff_hot |
+| Idle differential phase margin | at least 55 deg | 63.7 deg | core extracted | ff_hot |
+| Idle common-mode phase margin | at least 50 deg | 66.5 deg | core extracted | ff_hot |
+| Level shifter flip, dvdd 1.08 V | at most 200 ns | 11.3 ns | core extracted | ss_cold, avdd 3.6 V |
+| Channels on at once in any power-up order | at most 1 | 1 | core extracted | every corner |
+| CMFB steered share at 0.5 V, also at two cold crossings | at most 50% | 40.0% | extracted | ff, -40 C, 3.6 V, bcs passives |
+| OTA open-loop gain | at least 66 dB | 72.6 dB | extracted | ff_hot |
+| rnet gain error, 3 sigma of 30 samples, ideal amplifier | within 0.2% | -0.15% | extracted | tt |
+| Least headroom in the OTA, CMFB and bias | at least 100 mV | 124 mV | schematic | ss_cold |
 
-The isolation of the schematic is set by numerical noise, because the off
-gates have almost no drain-to-source capacitance in the kit's model and the
-symmetric mux cancels what couples through the gates. The drawn layout will
-set the real figure. The model, the select logic and the drawn core are not
-built yet, so their rows stand open in `signoff/pending`.
+The isolation figure is an estimate, because the mux is not drawn yet and
+its switch coupling is an estimated wire load. The crossing corners that CI
+does not run are recorded in `doc/crossings.rst`, all met. The model and
+the select logic are not built yet, so their rows stand open in
+`signoff/pending`.
 
 The datasheet in `doc/datasheet.rst` gives the full figures and curves.
 
