@@ -26,7 +26,8 @@ waveforms and simulated the crossing corners on a copy.
      - serious
      - A fixed PMOS source from pb beside the cmc diode takes the excess, so
        the diode carries exactly the load current. Device tails of 23 uA
-       keep each pair under half its tail at 0.5 V.
+       kept each pair under half its tail at 0.5 V at the CI corners (30 uA
+       since T4).
      - ``stability`` prints f_dm, f_cm and their ratio at every corner and
        vicm (row ``cm_dm_ratio``, 0.8 to 1.25). ``cmfb`` prints each pair's
        steered share over plus and minus 0.5 V (rows ``cmfb_steer_max`` and
