@@ -19,34 +19,31 @@ else
 fi
 rm -rf "$fresh"
 
+# Count one step by the exit status of its command
+step() {
+    local name=$1
+    shift
+    if "$@"; then
+        passed=$((passed + 1))
+    else
+        echo "$name failed"
+        failed=$((failed + 1))
+    fi
+}
+
 # Build every netlist from its schematic
 echo "== build"
 rm -rf build/netlist
-if make --no-print-directory netlists; then
-    passed=$((passed + 1))
-else
-    echo "build failed"
-    failed=$((failed + 1))
-fi
+step build make --no-print-directory netlists
 
 # Draw every block's layout from its script
 echo "== layout"
 rm -rf build/gds
-if make --no-print-directory layout; then
-    passed=$((passed + 1))
-else
-    echo "layout failed"
-    failed=$((failed + 1))
-fi
+step layout make --no-print-directory layout
 
 # Measure latch-up tie distance and wide-metal spacing on every drawn block
 echo "== layout rules"
-if "${PYTHON_EXE:-python3}" scripts/layout_rules.py build/gds/*.gds; then
-    passed=$((passed + 1))
-else
-    echo "layout rules failed"
-    failed=$((failed + 1))
-fi
+step "layout rules" "${PYTHON_EXE:-python3}" scripts/layout_rules.py build/gds/*.gds
 
 # Run the measurement tests and count their cases
 echo "== tcl tests"
