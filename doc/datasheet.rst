@@ -50,7 +50,7 @@ Figures by corner
 -----------------
 
 These figures are from ``signoff run signoff/sagvane.toml`` in the CI run
-of 2026-12-25 at commit bd3dbb5 on a clean clone (``.ci/run``, 21 min 55 s on
+of 2026-12-25 at commit ef81721 on a clean clone (``.ci/run``, 20 min 50 s on
 8 cores), the run that ``make check`` makes, with the core extracted. Where a
 row runs at two or three vicm values, the worst is given, or the range where
 the row has two bounds.

@@ -22,8 +22,8 @@ resistors are drawn in Magic and simulated from their extracted netlists.
 
 ## Results
 
-Every figure below is from `signoff run` in the `.ci/run` of commit bd3dbb5
-on a clean clone, on 2026-12-25 (21 min 55 s on 8 cores). The channel rows
+Every figure below is from `signoff run` in the `.ci/run` of commit ef81721
+on a clean clone, on 2026-12-25 (20 min 50 s on 8 cores). The channel rows
 simulate the OTA, CMFB and rnet from their extracted netlists and the other
 blocks from their schematics ("core extracted"). The worst value over the
 corners tt, ss_cold and ff_hot is given, at the vicm values that the row
