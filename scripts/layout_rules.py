@@ -80,12 +80,10 @@ def grow(ties, distance, dbu):
     return ties.minkowski_sum(disc).merged()
 
 
-def worst_tie_distance(active, ties, dbu):
+def worst_tie_distance(active, ties, within_reach, dbu):
     # Bisect for the smallest growth of the ties that covers every N+ area,
     # within the rule's reach where it holds
-    if ties.is_empty():
-        return math.inf
-    if (active - grow(ties, TIE_REACH, dbu)).is_empty():
+    if within_reach:
         low, high = 0.0, TIE_REACH
     else:
         box = active.bbox() + ties.bbox()
@@ -111,11 +109,12 @@ def latch_up(layout, tops):
     ties = (activ & psd) - nwell
     if active.is_empty():
         return None, 0
+    if ties.is_empty():
+        return math.inf, active.count()
 
-    worst = worst_tie_distance(active, ties, dbu)
-    if math.isinf(worst):
-        return worst, active.count()
+    # Grow the ties by the rule's reach once, for the count and the bracket
     far = active - grow(ties, TIE_REACH, dbu)
+    worst = worst_tie_distance(active, ties, far.is_empty(), dbu)
     return worst, active.interacting(far).count()
 
 
