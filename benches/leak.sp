@@ -9,7 +9,7 @@
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd 0 sagvane
 
-* Step the pins through six states, 5 us each, from a mid-range start
+* Step the pins through seven states, 5 us each, from a mid-range start
 * Each state is reached by a 0.5 us ramp from an operating point at 1.65 V,
 * because an operating point near the top of the pin range can fail and fall
 * back to a transient one that leaves the filtered en rail unsettled.
@@ -18,7 +18,8 @@ Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 *   3  channel 0 at 0.9/1.4 V, off pins at 2.4 V
 *   4  channel 0 at 1.9/1.4 V, off pins at 2.4 V
 *   5  channel 0 at 1.9/1.4 V, off pins split 2.4 (p) and 0.9 V (n)
-*   6  every channel off, pins at 0.9 V, then 2.4 V (state 7)
+*   6  every channel off, every pin at 0.9 V
+*   7  every channel off, every pin at 2.4 V
 Vs0p s0p 0 pwl(0 1.65 1u 1.65 1.5u 1.9 6u 1.9 6.5u 2.4 11u 2.4 11.5u 0.9 16u 0.9 16.5u 1.9 26u 1.9 26.5u 0.9 31u 0.9 31.5u 2.4)
 Vs0n s0n 0 pwl(0 1.65 1u 1.65 1.5u 1.4 6u 1.4 6.5u 1.9 11u 1.9 11.5u 1.4 26u 1.4 26.5u 0.9 31u 0.9 31.5u 2.4)
 Vs1p s1p 0 pwl(0 1.65 1u 1.65 1.5u 0.9 11u 0.9 11.5u 2.4 26u 2.4 26.5u 0.9 31u 0.9 31.5u 2.4)
