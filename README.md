@@ -108,6 +108,6 @@ testbench at one corner.
 | `benches/` | the ngspice testbenches, with their shared sources and loads |
 | `scripts/` | the Tcl measurements of settling, THD and start-up, the layout rule measurement and the check driver |
 | `tests/` | tcltest cases of the measurements and of the layout rule measurement, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (the channel, one for each drawn block, and the headroom row on the schematic), the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel, one for each drawn block, and the headroom row on the schematic), the channel's corners that the block configurations include, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing run, which CI does not run |
 | `doc/` | the datasheet, the crossing record, the design review table, the design notes and the plots |
