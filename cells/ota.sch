@@ -9,8 +9,9 @@ T {PMOS loads, 10u/1u at 10 uA, 1:1 with the cmc diode} -110 -380 0 0 0.2 0.2 {}
 T {input pair, 12u/1u at 10 uA each
 for gm1 about 128 uA/V} -80 -115 0 0 0.2 0.2 {}
 T {tail, 40u/4u, two units of the bias diode, 20 uA} 80 10 0 0 0.2 0.2 {}
-T {second stage, 120u/1u at 60 uA for gm2 about 0.6 mA/V} -700 -380 0 0 0.2 0.2 {}
-T {sinks, 120u/4u, six units, 60 uA} -700 60 0 0 0.2 0.2 {}
+T {second stage, 120u/1u at 80 uA for gm2 about 0.7 mA/V} -700 -380 0 0 0.2 0.2 {}
+T {sinks, 160u/4u, eight units, 80 uA, for the slew into 4 pF
+and rf common-mode current of up to 11 uA} -700 60 0 0 0.2 0.2 {}
 T {R1, 1u x 15.21u rppd, 4 kOhm,
 above 1/gm2 at every corner
 (2.2 kOhm at ff_hot)} -370 -295 0 0 0.2 0.2 {}
@@ -92,10 +93,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -420 -320 0 1 {name=M6 l=1u w=120u ng=24 m=1 mode
 C {lab_pin.sym} -440 -320 0 0 {name=l7 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -320 0 0 {name=M7 l=1u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -320 0 1 {name=l8 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -420 20 0 1 {name=M8 l=4u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 20 0 1 {name=M8 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -440 20 0 0 {name=l9 lab=avss}
 C {lab_pin.sym} -400 20 0 1 {name=l10 lab=nb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 20 0 0 {name=M9 l=4u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 20 0 0 {name=M9 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 20 0 1 {name=l11 lab=avss}
 C {lab_pin.sym} 400 20 0 0 {name=l12 lab=nb}
 C {sg13g2_pr/rppd.sym} -220 -200 1 0 {name=R1 w=1e-6 l=15.21e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
