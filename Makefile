@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists layout model logic channel crossings plots sweeps test check clean
+.PHONY: all schematics netlists layout model logic flow channel crossings plots sweeps test check clean
 
-all: netlists layout model logic
+all: netlists layout model logic flow
 
 # Type out the regular rnet schematic from its table
 schematics:
@@ -56,6 +56,10 @@ build/logic/select.vvp: logic/select.sv
 	@mkdir -p $(@D)
 	@rm -f $@
 	iverilog -g2012 -o $@ $<
+
+# Harden the select logic with the stock flow into build/flow
+flow:
+	tclsh scripts/flow.tcl harden
 
 channel: netlists logic
 	signoff sim signoff/sagvane.toml channel --corner tt

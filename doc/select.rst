@@ -109,8 +109,14 @@ first clock edge while reset is asserted, and fails on any unknown value, on
 two selects high, on any difference from the model and on any channel change
 with less than one clock at every select low. Run it with ``tclsh scripts/logic.tcl``,
 or through the row ``logic_bench`` with ``signoff sim signoff/sagvane.toml
-logic --corner tt``. At its default length of 20000 random cycles (seed 7) it
-ran 20180 clock cycles and 82912 checks with no failure.
+logic --corner tt``. The bench runs the same testbench twice, on the RTL
+and on the routed netlist from ``make flow`` (``6_final.v``) with the PDK's
+cell models, and its figure ``failures`` is the sum of both. The cell models
+are copied into the run folder without their ``ifnone`` path delays, which
+Icarus can't parse, and every one of which is zero in the models. At its
+default length of 20000 random cycles (seed 7) each run made 20180 clock
+cycles and 82912 checks with no failure (``signoff sim
+signoff/sagvane.toml logic --corner tt``, 2026-12-25).
 
 Two planted faults show that the row catches a broken logic. With the gap
 dropped (``tests/faults/select_no_gap.patch``) the testbench counted 8214

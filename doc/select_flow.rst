@@ -3,30 +3,46 @@ Select logic flow
 
 The channel select logic (module ``sagvane_select``) is taken from its
 SystemVerilog to a routed layout by the PDK's stock OpenROAD flow for
-ihp-sg13g2. The script ``scripts/flow.tcl`` runs that flow and then judges
-the routed design, and signoff runs it as the command bench ``flow``. The
+ihp-sg13g2. The script ``scripts/flow.tcl`` runs that flow as a build step
+(``make flow``) and then judges the routed design, which signoff runs as the
+command bench ``flow``. The command bench ``logic`` simulates the routed
+netlist as well as the RTL. The
 block is clocked by the digital core's 50 MHz ``clk`` and drives the level
 shifters with the registered one-hot selects ``sel0`` to ``sel3``.
 
 Running the flow
 ----------------
 
-You run the bench as the sign-off tool runs it::
+You harden the logic and judge it as CI does::
 
+   make flow
    signoff sim signoff/sagvane.toml flow --corner tt
 
 The corner only names the run. The script times the logic at the slow and
-fast library corners itself. It can also be run alone, with ``SIGNOFF_DIR``
-naming an empty folder under ``build/``::
+fast library corners itself. ``make flow`` runs
+``tclsh scripts/flow.tcl harden``, and the bench runs
+``tclsh scripts/flow.tcl check``, which can also be run alone and then
+writes its reports to ``build/flow/check``. ``FLOW_HOME`` defaults to
+``/opt/orfs/flow``, and ``tclsh scripts/flow.tcl home`` prints the folder in
+use.
 
-   SIGNOFF_DIR=build/flow tclsh scripts/flow.tcl
-
-The script takes these steps and prints a line as each one starts:
+Hardening takes these steps and prints a line as each one starts:
 
 #. It runs the flow stage by stage (synthesis, floorplan, placement, clock
    tree, routing and finishing) with every work, log and result folder in
-   ``$SIGNOFF_DIR/orfs``. The flow's inputs are in ``flow/``.
-#. It checks the final GDS with the flow's KLayout DRC deck.
+   ``build/flow/orfs``. The flow's inputs are in ``flow/``.
+#. It writes the routed netlist as CDL, joined with the cell library's CDL,
+   for LVS.
+
+The check then takes these steps:
+
+#. It reads the detailed router's DRC count after its last iteration.
+#. It checks the final GDS with the PDK's maximal KLayout DRC deck
+   (``run_drc.py``, density rules off, one thread). The total must equal the
+   sum of the deck's rule lines.
+#. It compares the final GDS with the flow's CDL by the PDK's own KLayout
+   LVS deck (``run_lvs.py``, deep mode). A run that does not match counts as
+   one violation.
 #. It opens the final database once for each corner in its own openroad
    session, extracts the parasitics, reads the constraints with a 5% derate
    on every cell and net, and reports the worst setup and hold slack and
@@ -36,8 +52,10 @@ The script takes these steps and prints a line as each one starts:
    ``setup_slack_ns`` and ``hold_slack_ns``, each the worst over both
    corners.
 
-The script exits non-zero when a flow stage fails, when a report is missing
-or when a count or slack can't be read.
+The script exits non-zero when a flow stage fails, when a result or report
+is missing, or when a count, status or slack can't be read. The tests in
+``tests/flow.test`` read canned route metrics, DRC and LVS logs, timing
+results and testbench summaries, and a garbled or incomplete one must fail.
 
 Constraints
 -----------
@@ -122,9 +140,10 @@ from the platform's defaults.
 Results
 -------
 
-These figures were printed by
-``signoff sim signoff/sagvane.toml flow --corner tt``. Two runs gave the same
-figures and took 1 min 9 s and 1 min 41 s on two cores.
+These figures were printed by ``make flow`` and then
+``signoff sim signoff/sagvane.toml flow --corner tt`` on 2026-12-25.
+Hardening took 44 s and the check 50 s, of which the maximal DRC deck took
+37 s and LVS 6 s.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +176,9 @@ registers at the fast corner.
      - Value
    * - Detailed-route DRC violations
      - 0
-   * - KLayout DRC violations
+   * - KLayout DRC violations, maximal deck
+     - 0
+   * - LVS mismatches
      - 0
    * - Antenna violations (nets)
      - 0
@@ -183,9 +204,11 @@ half of the core, and the rest of the rows hold fillers.
 Limits of the check
 -------------------
 
-The KLayout deck runs without its density rules. The flow places no active
+The maximal KLayout deck runs without its density rules. The flow places no active
 or poly fill, and a block this small can't meet the density rules alone, so
 they are judged at the IP's top level after fill. With the density rules
 on, the same GDS has 15 violations, all of them density rules.
 
-LVS is not run, because the flow's own ``make lvs`` fails as installed.
+The flow's own ``make lvs`` is not used, because as installed it exits 0
+and writes only that LVS is not supported on this platform. The PDK's
+LVS deck is run directly instead.

@@ -38,6 +38,10 @@ step build make --no-print-directory netlists
 rm -rf build/logic
 step logic make --no-print-directory logic
 
+# Harden the select logic, which the flow and logic testbenches read
+rm -rf build/flow
+step flow make --no-print-directory flow
+
 # Compile the channel model
 rm -rf build/model
 step model make --no-print-directory model

@@ -1,41 +1,200 @@
 #!/usr/bin/env tclsh
 # Select logic through the stock flow
 
-set corners {slow fast}
-set stages {synth floorplan place cts route finish}
-set derate 0.05
+namespace eval flow {
+    variable corners {slow fast}
+    variable stages {synth floorplan place cts route finish}
+    variable derate 0.05
+    variable defaultHome /opt/orfs/flow
+    variable top sagvane_select
+    variable script [file normalize [info script]]
+    variable root [file dirname [file dirname $script]]
 
-# The flow's extraction rules hold one nominal corner, so the slow corner
-# takes R and C 11% high and the fast corner 11% low.
-set rcScale {slow 1.11 fast 0.89}
+    # The flow's extraction rules hold one nominal corner, so the slow corner
+    # takes R and C 11% high and the fast corner 11% low.
+    variable rcScale {slow 1.11 fast 0.89}
+}
 
-proc say {text} {
+proc flow::say {text} {
     puts "flow: $text"
     flush stdout
 }
 
-proc fail {text} {
-    puts "flow: FAILED, $text"
-    flush stdout
-    exit 1
+proc flow::fail {text} {
+    error "flow: FAILED, $text"
 }
 
-proc need {name} {
+proc flow::need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
     return $::env($name)
 }
 
-proc number {value what} {
+# Take FLOW_HOME from the environment, or the default install
+proc flow::home {} {
+    variable defaultHome
+    if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
+        return $::env(FLOW_HOME)
+    }
+    return $defaultHome
+}
+
+proc flow::number {value what} {
     if {![string is double -strict $value] || abs($value) >= 1e6} {
         fail "$what is not a usable number: '$value'"
     }
     return $value
 }
 
+proc flow::slurp {path what} {
+    if {![file exists $path]} {
+        fail "$what $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read the router's DRC count after its last iteration from its metrics
+proc flow::route_errors {text} {
+    if {![regexp {"detailedroute__route__drc_errors":\s*([^,\s\}]+)} $text -> count]} {
+        fail "the route metrics have no DRC count"
+    }
+    return [expr {int([number $count "route DRC count"])}]
+}
+
+# Read the maximal deck's total, and check it against its rule lines
+proc flow::drc_errors {text} {
+    if {![regexp {Number of DRC errors for maximum rule set: (\S+)} $text -> total]} {
+        fail "the DRC log has no error count"
+    }
+    set total [number $total "KLayout DRC count"]
+    set rules 0
+    set sum 0
+    foreach {-> count} [regexp -all -inline -line {^Rule \S+: (\d+) error\(s\)$} $text] {
+        incr rules
+        incr sum $count
+    }
+    if {$rules == 0} {
+        fail "the DRC log lists no rule"
+    }
+    if {$sum != $total} {
+        fail "the DRC log's rules add up to $sum errors against its total of $total"
+    }
+    return [list [expr {int($total)}] $rules]
+}
+
+# Count an LVS run that does not match as one violation
+proc flow::lvs_errors {text} {
+    if {![regexp -line {\|\s*Status\s*\|\s*(\S+)\s*\|} $text -> status]} {
+        fail "the LVS log has no status"
+    }
+    switch -- $status {
+        PASS {
+            if {![string match "*Netlists match*" $text]} {
+                fail "the LVS log passes without a netlist match"
+            }
+            return 0
+        }
+        FAIL {
+            return 1
+        }
+        default {
+            fail "the LVS log has an unknown status '$status'"
+        }
+    }
+}
+
+# Read a results file of name and value lines
+proc flow::read_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2} {
+            fail "the timing results have a line that is not a name and a value: '$line'"
+        }
+        dict set figures {*}$line
+    }
+    return $figures
+}
+
+proc flow::figure {figures name what} {
+    if {![dict exists $figures $name]} {
+        fail "$what has no $name"
+    }
+    return [number [dict get $figures $name] "$name of $what"]
+}
+
+# Run a command into the log, showing its tail when it fails
+proc flow::run {log args} {
+    if {[catch {exec {*}$args >>& $log} message]} {
+        set lines [lrange [split [slurp $log "the log"] \n] end-20 end]
+        puts [join $lines \n]
+        fail "[lindex $args 0] failed ($message), see $log"
+    }
+}
+
+# The flow's make command with its work folder
+proc flow::make_command {work} {
+    variable root
+    return [list make -f [file join [home] Makefile] \
+        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=[file join $work orfs]]
+}
+
+# Read the flow's settings for the design
+proc flow::settings {work names} {
+    set make [make_command $work]
+    if {[catch {exec {*}$make {*}[lmap name $names {string cat print- $name}] 2>@1} printed]} {
+        fail "the flow's settings can't be read: $printed"
+    }
+    set settings [dict create]
+    foreach line [split $printed \n] {
+        if {[regexp {^([A-Z_]+): (.*)$} $line -> name value]} {
+            dict set settings $name [string trim $value]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $settings $name] || [dict get $settings $name] eq ""} {
+            fail "the flow gives no $name"
+        }
+    }
+    return $settings
+}
+
+# Harden the logic stage by stage into a folder, with its LVS netlist
+proc flow::harden {work} {
+    variable stages
+    if {![file exists [file join [home] Makefile]]} {
+        fail "no OpenROAD-flow-scripts in [home]"
+    }
+    foreach tool {make openroad yosys} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+    set work [file normalize $work]
+    file delete -force [file join $work orfs]
+    file mkdir [file join $work orfs]
+    set ::env(TMPDIR) /tmp
+    set make [make_command $work]
+    set objects [dict get [settings $work OBJECTS_DIR] OBJECTS_DIR]
+
+    set log [file join $work flow.log]
+    file delete $log
+    set started [clock seconds]
+    foreach stage $stages {
+        say $stage
+        run $log {*}$make $stage
+    }
+    say "cdl"
+    run $log {*}$make [file join $objects 6_final_concat.cdl]
+    say "routed in [expr {[clock seconds] - $started}] s"
+}
+
 # Time the final database at one corner, inside openroad
-proc time_corner {} {
+proc flow::time_corner {} {
     set corner [need FLOW_CORNER]
     set out [need FLOW_OUT]
 
@@ -106,166 +265,140 @@ proc time_corner {} {
     close $channel
 }
 
+# Judge the hardened logic: route, maximal DRC, LVS and timing
+proc flow::check {built work} {
+    variable corners
+    variable derate
+    variable rcScale
+    variable top
+    variable script
+    variable root
+    foreach tool {make openroad klayout python3} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+    set built [file normalize $built]
+    set work [file normalize $work]
+    file mkdir $work
+    set names {RESULTS_DIR LOG_DIR OBJECTS_DIR RCX_RULES SLOW_LIB_FILES FAST_LIB_FILES}
+    set settings [settings $built $names]
+    set results [dict get $settings RESULTS_DIR]
+    set gds [file join $results 6_final.gds]
+    set cdl [file join [dict get $settings OBJECTS_DIR] 6_final_concat.cdl]
+    foreach path [list $gds $cdl [file join $results 6_final.odb]] {
+        if {![file exists $path]} {
+            fail "$path is missing, run make flow"
+        }
+    }
+    set started [clock seconds]
+
+    set metrics [file join [dict get $settings LOG_DIR] 5_2_route.json]
+    set routeErrors [route_errors [slurp $metrics "the route metrics"]]
+
+    # Check the GDS with the kit's maximal deck. Density rules are left to
+    # the IP's top level, where fill is placed, because the flow places no
+    # active or poly fill and a block this small can't meet them alone.
+    set tech [file join [need PDK_ROOT] ihp-sg13g2 libs.tech klayout tech]
+    say "klayout drc, maximal deck"
+    set drcLog [file join $work drc.log]
+    file delete -force $drcLog [file join $work drc]
+    run $drcLog python3 [file join $tech drc run_drc.py] --path=$gds --topcell=$top \
+        --run_dir=[file join $work drc] --no_density --mp=1
+    lassign [drc_errors [slurp $drcLog "the DRC log"]] drcErrors drcRules
+
+    # Compare the GDS with the flow's netlist by the kit's own LVS deck
+    say "klayout lvs"
+    set lvsLog [file join $work lvs.log]
+    file delete -force $lvsLog [file join $work lvs]
+    run $lvsLog python3 [file join $tech lvs run_lvs.py] --layout=$gds --netlist=$cdl \
+        --topcell=$top --run_dir=[file join $work lvs] --run_mode=deep
+    set lvsErrors [lvs_errors [slurp $lvsLog "the LVS log"]]
+
+    # Time each corner in its own openroad session
+    foreach corner $corners {
+        say "timing at $corner"
+        set ::env(FLOW_CORNER) $corner
+        set ::env(FLOW_OUT) [file join $work timing_$corner.txt]
+        set ::env(FLOW_LIBS) [dict get $settings [string toupper $corner]_LIB_FILES]
+        set ::env(FLOW_ODB) [file join $results 6_final.odb]
+        set ::env(FLOW_RULES) [dict get $settings RCX_RULES]
+        set ::env(FLOW_RC_SCALE) [dict get $rcScale $corner]
+        set ::env(FLOW_SDC) [file join $root flow select.sdc]
+        set ::env(FLOW_DERATE) $derate
+        file delete $::env(FLOW_OUT)
+        run [file join $work timing_$corner.log] openroad -exit -no_init -threads 1 $script
+        dict set timing $corner [read_figures [slurp $::env(FLOW_OUT) "the timing results"]]
+    }
+
+    # Report every corner, then the worst
+    set first [dict get $timing [lindex $corners 0]]
+    set antenna [figure $first antenna_nets "the timing"]
+    set open [figure $first open_nets "the timing"]
+    set violations [expr {int($routeErrors + $drcErrors + $lvsErrors + $antenna + $open)}]
+    puts "route_drc_errors = $routeErrors"
+    puts "klayout_drc_errors = $drcErrors"
+    puts "klayout_drc_rules = $drcRules"
+    puts "lvs_errors = $lvsErrors"
+    puts "antenna_nets = [expr {int($antenna)}]"
+    puts "open_nets = [expr {int($open)}]"
+    puts "cells = [expr {int([figure $first cells "the timing"])}]"
+    puts [format "cell_area_um2 = %.1f" [figure $first area_um2 "the timing"]]
+
+    set setup {}
+    set hold {}
+    foreach corner $corners {
+        set figures [dict get $timing $corner]
+        foreach check {max_slew max_capacitance max_fanout} {
+            set count [expr {int([figure $figures $check "the $corner timing"])}]
+            puts "${check}_violations_$corner = $count"
+            incr violations $count
+        }
+        set cornerSetup [figure $figures setup_slack_ns "the $corner timing"]
+        set cornerHold [figure $figures hold_slack_ns "the $corner timing"]
+        puts [format "setup_slack_%s_ns = %.3f" $corner $cornerSetup]
+        puts [format "hold_slack_%s_ns = %.3f" $corner $cornerHold]
+        lappend setup $cornerSetup
+        lappend hold $cornerHold
+    }
+
+    puts "violations = $violations"
+    puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup]]
+    puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold]]
+    say "checked in [expr {[clock seconds] - $started}] s"
+}
+
+# Inside openroad the script only times one corner
 if {[info commands ord::get_db] ne ""} {
-    time_corner
+    if {[catch flow::time_corner message]} {
+        puts $message
+        exit 1
+    }
     exit 0
 }
 
-# Read a results file of name and value lines
-proc read_figures {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set figures [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[llength $line] == 2} {
-            dict set figures {*}$line
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set built [file join $flow::root build flow]
+    set command [lindex $argv 0]
+    set status [catch {
+        switch -- $command {
+            harden {
+                flow::harden $built
+            }
+            check {
+                set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $built check]}]
+                flow::check $built $work
+            }
+            home {
+                puts [flow::home]
+            }
+            default {
+                flow::fail "usage: tclsh scripts/flow.tcl harden|check|home"
+            }
         }
-    }
-    close $channel
-    return $figures
-}
-
-proc figure {figures name what} {
-    if {![dict exists $figures $name]} {
-        fail "$what has no $name"
-    }
-    return [number [dict get $figures $name] "$name of $what"]
-}
-
-# Run a command into the log, showing its tail when it fails
-proc run {log args} {
-    if {[catch {exec {*}$args >>& $log} message]} {
-        set channel [open $log]
-        set lines [lrange [split [read $channel] \n] end-20 end]
-        close $channel
-        puts [join $lines \n]
-        fail "[lindex $args 0] failed ($message), see $log"
+    } message]
+    if {$status} {
+        puts $message
+        exit 1
     }
 }
-
-set script [file normalize [info script]]
-set root [file dirname [file dirname $script]]
-set work [file normalize [need SIGNOFF_DIR]]
-set flowHome [need FLOW_HOME]
-set config [file join $root flow config.mk]
-set sdc [file join $root flow select.sdc]
-foreach tool {make openroad klayout} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
-
-# Start the flow's own folders afresh inside the run folder
-set orfs [file join $work orfs]
-file delete -force $orfs
-file mkdir $orfs
-cd $work
-set ::env(TMPDIR) /tmp
-set make [list make -f [file join $flowHome Makefile] DESIGN_CONFIG=$config WORK_HOME=$orfs]
-
-set settings [dict create]
-set names {RESULTS_DIR LOG_DIR RCX_RULES KLAYOUT_DRC_FILE SLOW_LIB_FILES FAST_LIB_FILES}
-if {[catch {exec {*}$make {*}[lmap name $names {string cat print- $name}] 2>@1} printed]} {
-    fail "the flow's settings can't be read: $printed"
-}
-foreach line [split $printed \n] {
-    if {[regexp {^([A-Z_]+): (.*)$} $line -> name value]} {
-        dict set settings $name [string trim $value]
-    }
-}
-foreach name $names {
-    if {![dict exists $settings $name] || [dict get $settings $name] eq ""} {
-        fail "the flow gives no $name"
-    }
-}
-set results [dict get $settings RESULTS_DIR]
-
-# Run the stock flow one stage at a time
-set log [file join $work flow.log]
-set started [clock seconds]
-foreach stage $stages {
-    say "$stage"
-    run $log {*}$make $stage
-}
-say "routed in [expr {[clock seconds] - $started}] s"
-
-# Read the router's own count after its last iteration
-set metrics [file join [dict get $settings LOG_DIR] 5_2_route.json]
-if {![file exists $metrics]} {
-    fail "$metrics is missing"
-}
-set channel [open $metrics]
-set text [read $channel]
-close $channel
-if {![regexp {"detailedroute__route__drc_errors":\s*([^,\s]+)} $text -> routeErrors]} {
-    fail "$metrics has no DRC count"
-}
-set routeErrors [number $routeErrors "route DRC count"]
-
-# Check the GDS with the flow's KLayout deck. Density rules are left to the
-# IP's top level, where fill is placed, because the flow places no active or
-# poly fill and a block this small can't meet them alone.
-say "klayout drc"
-set gds [file join $results 6_final.gds]
-set drcLog [file join $work klayout_drc.log]
-run $drcLog klayout -zz -rd in_gds=$gds -rd report_file=[file join $work drc.lyrdb] \
-    -rd densityRules=false -rd threads=1 -r [dict get $settings KLAYOUT_DRC_FILE]
-set channel [open $drcLog]
-set text [read $channel]
-close $channel
-if {![regexp {Number of DRC errors: (\S+)} $text -> drcErrors]} {
-    fail "$drcLog has no error count"
-}
-set drcErrors [number $drcErrors "KLayout DRC count"]
-
-# Time each corner in its own openroad session
-foreach corner $corners {
-    say "timing at $corner"
-    set ::env(FLOW_CORNER) $corner
-    set ::env(FLOW_OUT) [file join $work timing_$corner.txt]
-    set ::env(FLOW_LIBS) [dict get $settings [string toupper $corner]_LIB_FILES]
-    set ::env(FLOW_ODB) [file join $results 6_final.odb]
-    set ::env(FLOW_RULES) [dict get $settings RCX_RULES]
-    set ::env(FLOW_RC_SCALE) [dict get $rcScale $corner]
-    set ::env(FLOW_SDC) $sdc
-    set ::env(FLOW_DERATE) $derate
-    file delete $::env(FLOW_OUT)
-    run [file join $work timing_$corner.log] openroad -exit -no_init -threads 2 $script
-    dict set timing $corner [read_figures $::env(FLOW_OUT)]
-}
-
-# Report every corner, then the worst
-set first [dict get $timing [lindex $corners 0]]
-set antenna [figure $first antenna_nets "the timing"]
-set open [figure $first open_nets "the timing"]
-set violations [expr {int($routeErrors + $drcErrors + $antenna + $open)}]
-puts "route_drc_errors = [expr {int($routeErrors)}]"
-puts "klayout_drc_errors = [expr {int($drcErrors)}]"
-puts "antenna_nets = [expr {int($antenna)}]"
-puts "open_nets = [expr {int($open)}]"
-puts "cells = [expr {int([figure $first cells "the timing"])}]"
-puts [format "cell_area_um2 = %.1f" [figure $first area_um2 "the timing"]]
-
-set setup {}
-set hold {}
-foreach corner $corners {
-    set figures [dict get $timing $corner]
-    foreach check {max_slew max_capacitance max_fanout} {
-        set count [expr {int([figure $figures $check "the $corner timing"])}]
-        puts "${check}_violations_$corner = $count"
-        incr violations $count
-    }
-    set cornerSetup [figure $figures setup_slack_ns "the $corner timing"]
-    set cornerHold [figure $figures hold_slack_ns "the $corner timing"]
-    puts [format "setup_slack_%s_ns = %.3f" $corner $cornerSetup]
-    puts [format "hold_slack_%s_ns = %.3f" $corner $cornerHold]
-    lappend setup $cornerSetup
-    lappend hold $cornerHold
-}
-
-puts "violations = $violations"
-puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup]]
-puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold]]
-say "done in [expr {[clock seconds] - $started}] s"

@@ -1,0 +1,121 @@
+# Flow and logic report tests
+
+package require tcltest 2.5
+namespace import tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts logic.tcl]
+set cases [file join $root tests cases]
+
+# Read one canned report
+proc canned {name} {
+    flow::slurp [file join $::cases $name] "the case"
+}
+
+# Route metrics
+test route-count {the router's count is read} -body {
+    flow::route_errors [canned flow_route.json]
+} -result 4
+
+test route-garbled {a count that is not a number fails} -body {
+    flow::route_errors [canned flow_route_garbled.json]
+} -returnCodes error -match glob -result {*route DRC count is not a usable number*}
+
+test route-missing {a missing metrics file fails} -body {
+    flow::slurp [file join $cases no_such_route.json] "the route metrics"
+} -returnCodes error -match glob -result {*is missing*}
+
+# Maximal DRC deck
+test drc-clean {a clean run gives no error and counts its rules} -body {
+    flow::drc_errors [canned flow_drc_clean.log]
+} -result {0 4}
+
+test drc-errors {errors on two rules add up to the total} -body {
+    flow::drc_errors [canned flow_drc_errors.log]
+} -result {3 4}
+
+test drc-sum-differs {a total that the rules do not add up to fails} -body {
+    flow::drc_errors [canned flow_drc_sum_differs.log]
+} -returnCodes error -match glob -result {*add up to 2 errors against its total of 5*}
+
+test drc-no-total {a log without its total fails} -body {
+    flow::drc_errors [canned flow_drc_no_total.log]
+} -returnCodes error -match glob -result {*has no error count*}
+
+test drc-no-rules {a total without any rule fails} -body {
+    flow::drc_errors [canned flow_drc_no_rules.log]
+} -returnCodes error -match glob -result {*lists no rule*}
+
+# Kit LVS deck
+test lvs-match {a match is no violation} -body {
+    flow::lvs_errors [canned flow_lvs_match.log]
+} -result 0
+
+test lvs-mismatch {a mismatch is one violation} -body {
+    flow::lvs_errors [canned flow_lvs_mismatch.log]
+} -result 1
+
+test lvs-no-status {a log without its status fails} -body {
+    flow::lvs_errors [canned flow_lvs_no_status.log]
+} -returnCodes error -match glob -result {*has no status*}
+
+test lvs-unknown {an unknown status fails} -body {
+    flow::lvs_errors [canned flow_lvs_unknown.log]
+} -returnCodes error -match glob -result {*unknown status 'MAYBE'*}
+
+test lvs-pass-no-match {a pass without the match line fails} -body {
+    flow::lvs_errors [canned flow_lvs_pass_no_match.log]
+} -returnCodes error -match glob -result {*without a netlist match*}
+
+# Timing results
+test timing-read {every figure of a corner is read} -body {
+    set figures [flow::read_figures [canned flow_timing.txt]]
+    list [flow::figure $figures setup_slack_ns timing] [flow::figure $figures hold_slack_ns timing] \
+        [flow::figure $figures cells timing]
+} -result {9.157 0.382 24}
+
+test timing-garbled {a line of three words fails} -body {
+    flow::read_figures [canned flow_timing_garbled.txt]
+} -returnCodes error -match glob -result {*not a name and a value*}
+
+test timing-absent {a figure that is absent fails} -body {
+    flow::figure [flow::read_figures [canned flow_timing.txt]] wns_ns timing
+} -returnCodes error -match glob -result {*has no wns_ns*}
+
+# Flow install
+test home-default {an unset FLOW_HOME takes the default install} -body {
+    set saved [array get env FLOW_HOME]
+    unset -nocomplain env(FLOW_HOME)
+    set home [flow::home]
+    array set env $saved
+    set home
+} -result /opt/orfs/flow
+
+test home-set {a set FLOW_HOME is kept} -body {
+    set saved [array get env FLOW_HOME]
+    set env(FLOW_HOME) /somewhere/flow
+    set home [flow::home]
+    unset env(FLOW_HOME)
+    array set env $saved
+    set home
+} -result /somewhere/flow
+
+# Logic testbench summary
+test logic-summary {cycles, checks and failures are read} -body {
+    logic::summary [canned logic_summary.txt]
+} -result {20180 82912 1}
+
+test logic-no-checks {a run without checks fails} -body {
+    logic::summary [canned logic_no_checks.txt]
+} -returnCodes error -match glob -result {*made no checks*}
+
+test logic-two-summaries {two summary lines fail} -body {
+    logic::summary [canned logic_two_summaries.txt]
+} -returnCodes error -match glob -result {*more than one summary line*}
+
+test logic-garbled {a garbled summary fails} -body {
+    logic::summary [canned logic_garbled.txt]
+} -returnCodes error -match glob -result {*no summary line*}
+
+cleanupTests
