@@ -28,44 +28,44 @@ test route-missing {a missing metrics file fails} -body {
 
 # Maximal DRC deck
 test drc-clean {a clean run gives no error and counts its rules} -body {
-    flow::drc_errors [canned flow_drc_clean.log]
+    flow::drc_errors [canned flow_drc_clean.txt]
 } -result {0 4}
 
 test drc-errors {errors on two rules add up to the total} -body {
-    flow::drc_errors [canned flow_drc_errors.log]
+    flow::drc_errors [canned flow_drc_errors.txt]
 } -result {3 4}
 
 test drc-sum-differs {a total that the rules do not add up to fails} -body {
-    flow::drc_errors [canned flow_drc_sum_differs.log]
+    flow::drc_errors [canned flow_drc_sum_differs.txt]
 } -returnCodes error -match glob -result {*add up to 2 errors against its total of 5*}
 
 test drc-no-total {a log without its total fails} -body {
-    flow::drc_errors [canned flow_drc_no_total.log]
+    flow::drc_errors [canned flow_drc_no_total.txt]
 } -returnCodes error -match glob -result {*has no error count*}
 
 test drc-no-rules {a total without any rule fails} -body {
-    flow::drc_errors [canned flow_drc_no_rules.log]
+    flow::drc_errors [canned flow_drc_no_rules.txt]
 } -returnCodes error -match glob -result {*lists no rule*}
 
 # Kit LVS deck
 test lvs-match {a match is no violation} -body {
-    flow::lvs_errors [canned flow_lvs_match.log]
+    flow::lvs_errors [canned flow_lvs_match.txt]
 } -result 0
 
 test lvs-mismatch {a mismatch is one violation} -body {
-    flow::lvs_errors [canned flow_lvs_mismatch.log]
+    flow::lvs_errors [canned flow_lvs_mismatch.txt]
 } -result 1
 
 test lvs-no-status {a log without its status fails} -body {
-    flow::lvs_errors [canned flow_lvs_no_status.log]
+    flow::lvs_errors [canned flow_lvs_no_status.txt]
 } -returnCodes error -match glob -result {*has no status*}
 
 test lvs-unknown {an unknown status fails} -body {
-    flow::lvs_errors [canned flow_lvs_unknown.log]
+    flow::lvs_errors [canned flow_lvs_unknown.txt]
 } -returnCodes error -match glob -result {*unknown status 'MAYBE'*}
 
 test lvs-pass-no-match {a pass without the match line fails} -body {
-    flow::lvs_errors [canned flow_lvs_pass_no_match.log]
+    flow::lvs_errors [canned flow_lvs_pass_no_match.txt]
 } -returnCodes error -match glob -result {*without a netlist match*}
 
 # Timing results
