@@ -259,3 +259,14 @@ Channel testbench that hung under d_cosim
    ``tran`` left ngspice waiting in the Icarus shim. The channel testbench
    runs the transient alone, and reaches its states from reset through the
    logic.
+
+Gate-level testbench that read every select as unknown
+   The PDK's cell models hold path delays under ``ifnone`` with an edge,
+   which Icarus can't parse, so the routed netlist did not compile. With
+   the whole specify block removed, every flip-flop read its inputs through
+   ``delayed_`` wires that only the block's timing checks drive, so every
+   select was unknown and every one of the 80799 checks failed. The logic
+   testbench now copies the models with only the ``ifnone`` lines removed
+   (each of those delays is zero), and the timing checks then pass the
+   inputs straight through. The routed netlist gives 0 failures in 82912
+   checks, as the RTL does.
