@@ -26,8 +26,12 @@ proc extract::run {block gds folder} {
     }
 
     # Flatten first, so that every device and net lies in one cell
+    # Leaf cells are flattened as the GDS is read. An EXTBlock hint in the
+    # top cell, as the OTA draws it over its nulling resistors, otherwise
+    # never meets the poly in the device cell, and the resistor is lost.
     set script [file join $folder extract_$block.tcl]
     set channel [open $script w]
+    puts $channel "gds flatten 100000000"
     puts $channel "gds read [file normalize $gds]"
     puts $channel "load $block"
     puts $channel "flatten $flat"
