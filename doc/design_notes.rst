@@ -166,6 +166,23 @@ Spacing check blind between two wide lines
    0.2 um gave no M1.e), so the project's own check is the one that covers
    it. No drawn block has such a pair.
 
+Nulling resistors lost in the flat extraction
+   ``scripts/extract.tcl`` first read the OTA's GDS as drawn and flattened
+   it afterwards. The OTA marks its nulling resistors with an EXTBlock hint
+   in the top cell, which never met the poly inside the resistor cells, so
+   the .ext held 78 devices without R1 and R2 (the sign-off extraction has
+   80). Leaf cells are now flattened as the GDS is read, and the centroid
+   check compares its device count with the signed-off netlist's.
+
+Second stage and CMFB halves off centre
+   The centroid check (``signoff sim signoff/ota.toml centroid --corner
+   tt`` and the same for the CMFB) reads 16.56 um between M6 and M7, which
+   stand one on each side of the centre line, and 182.47 um between RA and
+   RB, with 74.76 um between pair A and pair B. Every other matched group
+   of the three blocks sits on its set's centre to within 1 nm. The fix is
+   the common-centroid second stage and the interdigitated CMFB halves of
+   the redraw.
+
 Model
 -----
 
