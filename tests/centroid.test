@@ -136,10 +136,10 @@ test centroid-4.4 {empty group fails} -body {
 } -returnCodes error -result {group C of set pair is empty}
 
 test centroid-4.5 {device that fits no group fails} -body {
-    set table $pairTable
-    dict set table sets pair [dict remove [dict get $table sets pair] B]
-    measure centroid_pair.ext $table
-} -returnCodes error -match glob -result {device sg13_hv_nmos on line * fits no group}
+    set table $worstTable
+    dict set table sets [dict remove [dict get $table sets] mirror]
+    measure centroid_worst_first.ext $table
+} -returnCodes error -match glob -result {device sg13_hv_nmos on line * (nb s avss) fits no group}
 
 test centroid-4.6 {inner net found twice fails} -body {
     set table $worstTable
@@ -153,6 +153,12 @@ test centroid-4.7 {port without a label fails} -body {
     dict lappend table ports vocm
     measure centroid_pair.ext $table
 } -returnCodes error -result {port vocm is not labelled in */centroid_pair.ext} -match glob
+
+test centroid-4.8 {set of one group fails} -body {
+    set table $pairTable
+    dict set table sets pair [dict remove [dict get $table sets pair] B]
+    measure centroid_pair.ext $table
+} -returnCodes error -result {set pair needs two groups or more}
 
 test centroid-5.1 {devices counted alike in the layout and the netlist} -body {
     set layout [centroid::parse [file join $cases centroid_pair.ext]]
