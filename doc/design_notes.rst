@@ -90,6 +90,29 @@ Gain 0.25% high at tt
    finished gate has about 60 Ohm. Each rin unit was lengthened from 75.44 um
    to 75.63 um, which brings the gain at tt to -2.000.
 
+Falling output starved at the end of a full-scale step
+   With 60 uA in each output sink, the extracted channel settled a 2 V
+   step at ff_hot and vicm 2.15 V in 277.4 ns, and almost all of the
+   overshoot was on the falling output (60 mV against 9 mV on the rising
+   one). On that side the first stage's output rises, the output PMOS
+   nearly cuts off, and the fixed sink goes on pulling the output down
+   while the Miller capacitor brings the gate back. rf takes about 4.6 uA
+   of common-mode current out of each output stage at rest and 11.4 uA at
+   the low end of the swing at vicm 2.15 V, which leaves the sink even
+   less margin. The 0.1% settling time then hinged on whether one ring
+   peaked past the 2 mV band. The sinks M8 and M9 were raised to 160u/4u
+   (eight tail units, 80 uA), and the second stage keeps its 120u/1u.
+   On the schematic (``signoff sim signoff/sagvane.toml settle --corner
+   CORNER --schematic``, 2026-12-25) the settling times are 190 and 210 ns
+   at tt, 217 and 202 ns at ss_cold and 209 and 220 ns at ff_hot (vicm
+   1.15 and 2.15 V), against 227 to 231 ns with 60 uA. A trial with
+   100 uA gave 230.6 ns at ss_cold, because the larger sink slows the
+   rising side's recovery, so 80 uA was kept. Both phase margins and the
+   headroom row hold (dm 68.7 to 73.1 deg, cm 66.7 to 79.5 deg, headroom
+   124 mV at ss_cold). The supply current at tt rose from 0.285 mA to
+   0.324 mA (``signoff sim signoff/sagvane.toml supply --corner tt
+   --schematic``).
+
 Mux and control
 ---------------
 

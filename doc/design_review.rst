@@ -7,7 +7,10 @@ by hand. The table gives the project's answer to each and the testbench or
 run that covers it. Rows R1 to R10 come from the first review, rows S1 to S4
 from a second reading of the plan and the specification, and rows T1 to T9
 from the review of the first landed channel, which read its netlists and
-waveforms and simulated the crossing corners on a copy.
+waveforms and simulated the crossing corners on a copy. Rows U1 to U10 come
+from the review of the drawn core, the model and the select logic, which
+reran CI, rebuilt and signed off the three layouts, read their extracted
+netlists, reran the model at ff_hot and mutated the select logic.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +253,108 @@ waveforms and simulated the crossing corners on a copy.
      - minor
      - Row R9 names the testbench and its figure.
      - This table.
+   * - U1
+     - At ff_hot and vicm 2.15 V the extracted channel settled in 277.4 ns
+       and the model in 240.2 ns (13.4%). The falling output's PMOS nearly
+       cut off at the end of the slew while the fixed 60 uA sink and rf's
+       common-mode current (up to 11.4 uA) went on pulling, so the settling
+       time hinged on one ring. The model had no such limit.
+     - serious
+     - Each output sink carries 80 uA (160u/4u, eight tail units), and the
+       OTA is redrawn for it. The model gives each side its own first
+       stage, Miller branch and square-law output PMOS that stops at zero
+       current, with the sink-to-tail ratio read from replicas in the OTA's
+       netlist and biased at each corner.
+     - ``settle`` and ``model_settle`` at every corner, and the crossing run
+       in ``doc/crossings.rst``.
+   * - U2
+     - A sixth-order switch fit over 0.9 to 2.4 V left up to 2.5 Ohm near
+       2.15 V, and the model's THD read 7.1 dB high at ss_cold, 7.5 dB high
+       at ff_hot and 0.8 dB low at tt.
+     - serious
+     - The switch path is fitted about each vicm over plus and minus 0.3 V.
+       The datasheet calls the model's distortion neither pessimistic nor
+       optimistic unless every corner shows it.
+     - ``model_thd_agreement`` at every corner, and ``model_switch_residual``
+       for the fit.
+   * - U3
+     - ``model_phase_margin`` asked only for 55 degrees, ``model_gain_error``
+       compared with -2, and both sides of the crosstalk comparison carried
+       the one estimated 7.2 fF.
+     - moderate
+     - The model's loop margin and gain are compared with the channel's,
+       taken as the ``stability`` and ``gain`` testbenches take them, at the
+       same corner and vicm. The present rows stay. The crosstalk figure is
+       printed as an estimate until the mux is drawn.
+     - ``model_phase_margin_agreement`` (3 degrees), ``model_gain_agreement``
+       (0.1%), ``model_crosstalk_agreement``, and the tgate fault, still
+       caught by ``model_gain_error``.
+   * - U4
+     - The output stage's capacitance was typed in for a 4 pF load and the
+       outputs were ideal, so the model settled in 240.193 ns with 8 pF as
+       with 4 pF, and its common mode was a separate loop.
+     - moderate
+     - The output node's capacitance is fitted, the load enters through the
+       output stage's own impedance, and the common mode is sensed from the
+       real output nodes.
+     - The ``model_load`` testbench, run once at tt with 8 pF on each
+       output and recorded in the datasheet's model section.
+   * - U5
+     - Swapping two rin units between the p and n chains of rnet moved each
+       chain's centroid by 0.75 of a pitch, and DRC, LVS and every row
+       passed with the same figures.
+     - moderate
+     - ``scripts/centroid.tcl`` computes the area-weighted centroid of each
+       matched group from the device positions of the block's flat
+       extraction of its GDS, and prints the largest offset between groups
+       that must share one.
+     - ``ota_centroid``, ``cmfb_centroid`` and ``rnet_centroid`` (at most
+       0.1 um), ``tests/centroid.test``, and the planted fault
+       ``rnet_units_swapped``, caught by ``rnet_centroid``.
+   * - U6
+     - In the extracted netlists vxn coupled to outp with 4.31 fF against
+       0.15 fF for vxp to outn in rnet, the OTA's gate straps coupled vxp to
+       tail with 2.05 against 0.74 fF, and the CMFB's tail stack coupled sa1
+       to nb with 28.8 against 10.5 fF.
+     - moderate
+     - Every differential track order is mirrored about the block's centre
+       line, the OTA's tail strap lies symmetric to both gates, and the
+       CMFB's stacks are mirrored.
+     - ``ota_coupling``, ``cmfb_coupling`` and ``rnet_coupling``, which hold
+       the coupling of each p net and its n partner to every other net
+       within 20% of each other, and ``tests/coupling.test``.
+   * - U7
+     - The OTA's input-pair dummies had every terminal on tail, and M3, M8,
+       M9, M4 and M5 were drawn with 10 um or 2.5 um fingers against the
+       bias reference's 5 um (M3 carried 20.23 uA against 19.88 uA).
+     - minor
+     - The dummies are declared in the schematic (MD1) with every terminal
+       on avss, and every mirror is drawn with 5 um fingers.
+     - LVS of the OTA, ``headroom``, ``supply_current`` and the OTA's own
+       rows.
+   * - U8
+     - RA and RB stood 182 um apart, and pair A and pair B on opposite
+       halves of the CMFB.
+     - minor
+     - RA is interdigitated with RB, and pair A with pair B, about one
+       centroid.
+     - ``cmfb_centroid``.
+   * - U9
+     - The flow's LVS step checked nothing, its DRC used the minimal deck,
+       the routed netlist was never simulated, the flow and logic scripts'
+       report parsing had no tests, and an unset FLOW_HOME failed.
+     - moderate
+     - ``scripts/flow.tcl`` runs the PDK's LVS deck on the routed GDS
+       against the flow's netlist and counts a mismatch as a violation, and
+       the PDK's maximal DRC deck with density rules off. The logic bench
+       runs ``select_tb`` on the routed netlist with the PDK's cell models.
+       FLOW_HOME defaults to ``/opt/orfs/flow``.
+     - ``flow_violations``, ``logic_bench``, and ``tests/flow.test`` with
+       canned reports, a garbled one failing.
+   * - U10
+     - At ss_cold the channel walk's gap was 17.3 ns with avdd 3.6 V
+       against 20.9 ns at 3.0 V, and the row ran at 3.0 V only.
+     - minor
+     - The row runs at avdd 3.0 and 3.6 V, and the datasheet gives the
+       worst of both.
+     - ``break_before_make``.
