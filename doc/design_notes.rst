@@ -169,17 +169,21 @@ Spacing check blind between two wide lines
 Model
 -----
 
-The model figures below come from ``signoff sim signoff/sagvane.toml model
---corner CORNER`` runs on 2026-12-25, each fitting the model afresh from the
-extracted OTA, CMFB and rnet and the schematic switch.
+The figures of the first five notes below come from ``signoff sim
+signoff/sagvane.toml model --corner CORNER`` runs on 2026-12-25, each
+fitting the model afresh from the extracted OTA, CMFB and rnet and the
+schematic switch, with 60 uA in each output sink. The later figures come
+from runs of the same testbench with ``--schematic`` and the 80 uA sinks,
+in which every block is simulated from its schematic. The extracted core
+with the 80 uA sinks was not run for these notes.
 
 Loop gain halved by the node shunt
    The first model scaled its state nodes by 1 pF, so the second pole's
    node had a conductance of 1 pS. Every testbench sets ``rshunt=1e12``,
    which adds another 1 pS to every node, so that node's gain fell to one
    half. The model then crossed at 2.5 MHz instead of 5 MHz and slewed at
-   half its rate (150% settling error at tt). The state nodes now have a
-   conductance of 1 mS, a million times the shunt.
+   half its rate (150% settling error at tt). The state nodes were then
+   given a conductance of 1 mS, a million times the shunt.
 
 Phase margin of 80 degrees against 65 on the transistors
    With the driver as a single chain of two poles and a zero, and a lumped
@@ -205,13 +209,13 @@ Switch curvature lost in a cubic fit
    A cubic in the pin voltage fitted the switch path within 4 Ohm over 0.9
    to 2.4 V but gave the wrong sign of curvature near 2.15 V, where the
    NMOS turns off and the curve bends. That bend sets the HD3 of the
-   transistors at vicm 2.15 V. The fit is now of sixth order, within 0.5
-   Ohm.
+   transistors at vicm 2.15 V. The fit was then made of sixth order,
+   within 0.5 Ohm.
 
 Settling time at vicm 2.15 V
    The row ``model_settle`` holds the model's 0.1% settling time within 10%
-   of the extracted channel's, at vicm 1.15 and 2.15 V. Three attempts are
-   recorded.
+   of the extracted channel's, at vicm 1.15 and 2.15 V. Three attempts were
+   recorded while each output stage sank 60 uA.
 
    #. A chain of two poles and a zero with a tanh limit whose slew rate came
       from a full open-loop step: 14.2% at tt, vicm 1.15 V, with the
@@ -224,16 +228,109 @@ Settling time at vicm 2.15 V
       5 mV to 0.7 V (fit within 0.2%): 3.8% and 9.0% at tt, 3.0% and 4.3%
       at ss_cold, 5.1% and 13.4% at ff_hot.
 
-   A 0.2 V output step at vicm 2.15 V gives the same waveform on the model
-   and on the transistors, so the small-signal loop is right. With the full
-   2 V step at vicm 2.15 V the transistors overshoot by about 4% as the slew
-   ends, against 1.5% in the model, and their first ring peaks 2.3 mV past
-   the final value at tt, just outside the 2 mV band. That adds about 35 ns
-   to their 0.1% settling time (261 ns against 226 ns at vicm 1.15 V, 277 ns
-   against 225 ns at ff_hot). At vicm 1.15 V, and at ss_cold, the ring stays
-   inside the band and the model agrees within 6%. The model has no element
-   for the larger overshoot at the high input common mode, so the row stays
-   open at ff_hot with 13.4%.
+   These attempts looked for the difference in how the first stage leaves
+   slewing, which was not the cause. The cause is the class-A output stage.
+   On the falling side the first stage's output rises, the output PMOS
+   nearly cuts off, and the fixed sink, together with the common-mode
+   current that rf brings into the output, goes on pulling the output down
+   while the Miller capacitor brings the gate back. At vicm 2.15 V rf brings
+   about 4.6 uA into each output at rest and 11.4 uA at the low end of the
+   swing, so almost all of the overshoot is on the falling output and it is
+   largest there. The model drove both outputs from one differential stage
+   and had no such limit. Raising the sinks to 80 uA did not make that model
+   agree: at ff_hot on the schematic it settled in 183 ns against 209 ns at
+   vicm 1.15 V (12.2%).
+
+   The model now gives each side its own first-stage node, Miller branch
+   and output stage. The output PMOS is a square law that stops at zero
+   current, against a fixed sink, and its outputs are real nodes that carry
+   rf, the load and the common-mode sense. The sink is the tail current
+   times the ratio of replicas of the sink (M8) and the tail (M3), copied
+   from the OTA's netlist and biased by the bias block at the corner. The
+   PMOS rests at the sink less rf's current, and its square law follows
+   from that current and the fitted transconductance. On the schematic with
+   the 80 uA sinks the model settles within 2% of the channel at every
+   corner.
+
+   .. list-table:: 0.1% settling, channel and model (``signoff sim signoff/sagvane.toml model --corner CORNER --schematic``)
+      :header-rows: 1
+
+      * - Corner
+        - vicm 1.15 V
+        - vicm 2.15 V
+      * - tt
+        - 190.1 and 188.2 ns (1.0%)
+        - 210.0 and 213.5 ns (1.7%)
+      * - ss_cold
+        - 217.1 and 212.9 ns (1.9%)
+        - 201.8 and 198.8 ns (1.5%)
+      * - ff_hot
+        - 208.7 and 211.5 ns (1.3%)
+        - 219.6 and 221.0 ns (0.6%)
+
+   At ff_hot and vicm 2.15 V the falling output overshoots by 8.8 mV on the
+   channel and 6.6 mV on the model, against 1.5 and 1.9 mV on the rising
+   one.
+
+Switch fit off at 2.15 V
+   The sixth-order fit over 0.9 to 2.4 V left up to 2.5 Ohm of residual
+   near 2.15 V at ss_cold, and its local cubic term there had the wrong
+   sign at ff_hot (design review, finding U2). With the 80 uA sinks the model's THD at
+   100 kHz and vicm 2.15 V read -102.7 dB at ff_hot against -112.8 dB on
+   the channel, a 10.1 dB gap. The switch path is now swept in 5 mV steps
+   and fitted about each vicm over vicm +/- 0.3 V, and the model holds the
+   fit's end values beyond that span. The row ``model_switch_residual``
+   holds the residual to 0.1 Ohm, which bent over the 0.25 V swing moves
+   HD3 by at most 0.1 Ohm/(4 x 40 kOhm) (-124 dB), 50 dB under the
+   switch's share of the THD budget. The THD gap is now 0.12 dB at tt,
+   0.12 dB at ss_cold and 1.7 dB at ff_hot, where the output stage adds
+   about as much HD3 as the switch.
+
+Seventh-order local fit short at a bend
+   At ss_cold the path's resistance bends sharply near 1.27 V and 2.0 V. A
+   seventh-order fit over vicm +/- 0.3 V left 0.20 Ohm at vicm 1.15 V, twice
+   the row's limit. The fit is of tenth order, within 0.056 Ohm at every
+   corner. Beside such a bend the fit's second- and third-order terms at
+   vicm still differ from those of a quintic through the data over +/- 0.1 V
+   (98 against 105 Ohm/V2 and -345 against -133 Ohm/V3 at ss_cold, vicm
+   2.15 V), while the THD agrees within 0.12 dB, because HD3 follows the
+   path over the whole swing and not its derivatives at vicm.
+
+Model slewing 4% slow
+   The first model with separate sides took its Miller capacitance as the
+   tail replica's current over the measured open-loop slew rate. The
+   measured rate already carries the current that the first stage loses to
+   its own node and the drift of the PMOS gates as the output current
+   changes, and the model added both again. It slewed about 4% slower than
+   the channel and settled 3.6% late at tt and 3.8% at ff_hot (vicm 2.15
+   V). The fit now steps the model itself open loop, as the driver
+   testbench steps the OTA, and scales the Miller capacitance until the
+   model's rate after the two largest steps matches. The capacitance lands
+   within 1.1% of the drawn capacitor's replica, and every step's rate
+   within 1.4%.
+
+Model rows judged against fixed numbers
+   ``model_phase_margin`` asked only for 55 degrees and ``model_gain_error``
+   compared with -2, so a model far from the transistors could pass both
+   (design review, finding U3). The model testbench now runs the stability
+   testbench's probe by Tian's method and the gain testbench's two-level DC
+   sweep on the channel and on the model, at the same corner and vicm, and
+   rows hold the differences to 3 degrees and 0.1%. On the schematic they
+   are 0.13 to 0.22 degrees and 0.002% or less. Both sides of the crosstalk
+   comparison carry the one estimated 7.2 fF across each open switch, so
+   its figures are printed as estimates until the mux is drawn.
+
+Output load typed in
+   The output stage's capacitance was typed in as 3.2 times the Miller
+   capacitor for a 4 pF load, and the outputs were ideal sources, so the
+   model settled in 240.193 ns with 8 pF as with 4 pF (design review,
+   finding U4). The output node's capacitance is now fitted with the
+   transconductances (0.44 to 0.46 pF with its wiring), and the load enters
+   through the output stage's own impedance. With a second 4 pF on each
+   output at tt (``signoff sim signoff/sagvane.toml model_load --corner tt
+   --schematic``) the channel settles in 310.0 and 323.9 ns and the model
+   in 306.6 and 318.3 ns (1.1% and 1.8%, vicm 1.15 and 2.15 V), and the
+   loop margins are 61.5 and 60.0 degrees against 61.8 and 60.2.
 
 Simulation
 ----------
