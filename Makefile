@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists layout model logic flow channel crossings plots sweeps test check clean
+.PHONY: all schematics netlists layout model logic flow channel crossings plots sweeps load test check clean
 
 all: netlists layout model logic flow
 
@@ -80,6 +80,10 @@ plots: netlists layout
 sweeps: netlists layout model
 	signoff sim signoff/sagvane.toml sweeps --corner tt,ss_cold,ff_hot -j 3 --out build/sweeps 2>&1 | tee build/sweeps.txt
 	gnuplot doc/plots/sweeps.gp
+
+# Compare the model with the channel at twice the ADC load, outside CI
+load: netlists layout model
+	signoff sim signoff/sagvane.toml model_load --corner tt 2>&1 | tee build/load.txt
 
 test:
 	tclsh tests/all.tcl

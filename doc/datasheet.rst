@@ -389,52 +389,125 @@ The model
 OpenVAF with ``make model``. It reads as the circuit does:
 
 * Each selected switch path (ESD resistor and transmission gate) is a
-  resistance given as a sixth-order polynomial in its pin voltage, and each
-  open one couples its pin to the mux line through a capacitance.
+  resistance given as a tenth-order polynomial in its pin voltage, fitted
+  over vicm plus and minus 0.3 V and held at its end values beyond that
+  span. Each open switch couples its pin to the mux line through a
+  capacitance.
 * rin and rf close the loop around the driver, with one capacitance at the
   summing node that stands for the input capacitance of the OTA and the
   spread capacitance of the resistors.
-* The driver has two stages with a Miller capacitor and nulling resistor.
-  The first stage is a tanh-limited transconductance, with a cubic knee
-  term, that sets the slew rate. The output stage's conductance rises with
-  the square of the swing, which gives its third-order distortion, and the
-  Miller loop and the main loop suppress it as loop gain allows, so the
-  model's HD3 rises with frequency.
-* The output common mode follows vocm through a first-order loop with the
-  CMFB's bandwidth and offset.
+* The input pair steers its tail current between two first-stage nodes,
+  one a side, through a tanh limit with a cubic knee term. Each node has its
+  own conductance and capacitance.
+* Each side has its own Miller capacitor and nulling resistor, and its own
+  output stage: a PMOS whose square law stops at zero current, against a
+  fixed sink, with a fitted output conductance (with a cubic term for the
+  third-order distortion) and output-node capacitance. The outputs are real
+  nodes, so the load, rf and the common-mode sense all act on them.
+* The sink is the tail current times the ratio of replicas of the OTA's
+  sink and tail, whose sizes the testbench reads from the OTA's netlist and
+  biases from the bias block at the corner. Each PMOS rests at the sink less
+  the common-mode current that rf carries into its output.
+* The output common mode is sensed as the CMFB senses it, and fed back into
+  both first-stage nodes.
 
-The ``model`` testbench fits every parameter at each corner from block
-simulations of the same netlists that the channel uses: the switch path's
-resistance over 0.9 to 2.4 V, an open switch's coupling with the channel's
-wiring across it, rin and rf and the phase of rnet's feedback at the loop's
-crossing, and the OTA with its CMFB, bias and rnet open loop (DC transfer,
-gain and phase, output impedance, common-mode response and the output's rate
-after twelve input steps). It then runs the fitted model and the channel on
-the same stimulus and prints their differences. The ``sweeps`` testbench
-(``make sweeps``, not run in CI) fits the model the same way and sweeps its
-distortion and crosstalk.
+The class-A output stage sets how a full-scale step settles. On the falling
+side the first stage's output rises, the output PMOS nearly cuts off, and
+the fixed sink, with the current that rf brings into the output, goes on
+pulling the output down while the Miller capacitor brings the gate back.
+Most of the overshoot is therefore on the falling output, and it is largest
+at vicm 2.15 V, where rf brings the most current into the outputs. The
+earlier model, which drove both outputs from one differential stage, had no
+such limit, and settled up to 13.4% sooner than the core-extracted channel
+at ff_hot in the CI run above. The per-side output stages are what bring
+the model within 2% (table below).
 
-.. list-table:: Fitted parameters at tt, vicm 1.15 V (run of the model testbench in CI)
+The ``model`` testbench fits every parameter at each corner and at vicm
+1.15 and 2.15 V from block simulations of the same netlists that the
+channel uses: the switch path's resistance in 5 mV steps, an open switch's
+coupling with the channel's wiring across it, rin and rf and the phase of
+rnet's feedback at the loop's crossing, the replicas, and the OTA with its
+CMFB, bias and rnet open loop (DC transfer, gain and phase, output
+impedance, common-mode response and the output's rate after twelve input
+steps). The Miller capacitance is then scaled until the model's own
+open-loop rate after the two largest steps matches the OTA's. The testbench
+then runs the fitted model and the channel on the same stimulus and prints
+their differences, which these rows hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Model against
+     - Limit
+   * - ``model_settle``
+     - the channel's 0.1% settling time of a 2 V step, vicm 1.15 and 2.15 V
+     - within 10%
+   * - ``model_thd_agreement``
+     - the channel's THD at 100 kHz, full scale, vicm 2.15 V
+     - within 3 dB
+   * - ``model_gain_error``
+     - a gain of -2
+     - within 1%
+   * - ``model_gain_agreement``
+     - the channel's gain, as the gain testbench takes it
+     - within 0.1%
+   * - ``model_phase_margin``
+     - the specification's differential margin
+     - at least 55 deg
+   * - ``model_phase_margin_agreement``
+     - the channel's margin by Tian's method, same corner and vicm
+     - within 3 deg
+   * - ``model_switch_residual``
+     - the switch sweep, largest residual of the local fit
+     - at most 0.1 Ohm
+   * - ``model_crosstalk_agreement``
+     - the channel's output from a 1 MHz tone on channel 1, tt only
+       (estimate)
+     - within 3 dB
+
+Every row runs at every corner except the crosstalk row. That row is an
+estimate until the mux is drawn, because the channel and the model both
+carry the one estimated 7.2 fF across each open switch.
+
+The figures below are from ``signoff sim signoff/sagvane.toml model --corner
+CORNER --schematic`` on 2026-12-25, with 80 uA in each output sink. They
+are model against schematic, since every block there, the OTA included, is
+simulated from its schematic. The core-extracted comparison of the present
+model has not been run yet. Its CI figures will replace the model rows of
+the CI run above, which ran the earlier model against the core-extracted
+channel with 60 uA sinks and had no ``model_gain_agreement``,
+``model_phase_margin_agreement`` or ``model_switch_residual`` row.
+
+.. list-table:: Fitted parameters at tt, vicm 1.15 V (model, fitted on the schematic)
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - Switch path at 1.65 V, least and most over 0.9 to 2.4 V
-     - 568 Ohm, 553 to 575 Ohm
-   * - Open switch coupling
+   * - Switch path at vicm, least and most over vicm plus and minus 0.3 V
+     - 561 Ohm, 552 to 567 Ohm
+   * - Open switch coupling (estimate)
      - 7.2 fF
    * - rin, rf
      - 39.2 kOhm, 79.8 kOhm
    * - Summing node capacitance
-     - 251 fF (50 fF of OTA input, 201 fF of resistor spread)
-   * - Driver DC gain, first-stage unity-gain frequency, second pole
-     - 76.2 dB, 16.5 MHz, 19.7 MHz
-   * - Slew rate (differential), knee term
-     - 14.9 V/us, 0.153
-   * - Output-stage gain, third-order term
-     - 48.2, 0.0054 per V2
+     - 189 fF (44 fF of OTA input, 145 fF of resistor spread)
+   * - Tail current, first-stage transconductance, knee term
+     - 19.7 uA, 126 uS, 0.162
+   * - First-stage node conductance and capacitance
+     - 1.29 uS, 597 fF
+   * - Miller capacitance (drawn capacitor's replica), nulling resistor
+     - 1.255 pF (1.255 pF), 3.98 kOhm
+   * - Sink, sink-to-tail ratio, PMOS current at rest
+     - 81.5 uA, 4.13, 85.7 uA
+   * - Output-stage transconductance, conductance, node capacitance
+     - 805 uS, 2.16 uS, 448 fF
+   * - Driver DC gain, third-order term of its transfer
+     - 77.4 dB, 0.0064 per V2
+   * - Common-mode transconductance (closed common-mode corner)
+     - 45.9 uS (6.8 MHz)
 
-.. list-table:: Model against the core-extracted channel (CI run)
+.. list-table:: Model against the schematic channel
    :header-rows: 1
 
    * - Figure
@@ -442,52 +515,94 @@ distortion and crosstalk.
      - ss_cold
      - ff_hot
    * - 0.1% settling, channel and model, vicm 1.15 V
-     - 226 and 234 ns
-     - 233 and 240 ns
-     - 225 and 236 ns
+     - 190.1 and 188.2 ns
+     - 217.1 and 212.9 ns
+     - 208.7 and 211.5 ns
    * - 0.1% settling, channel and model, vicm 2.15 V
-     - 261 and 238 ns
-     - 233 and 243 ns
-     - 277 and 240 ns
+     - 210.0 and 213.5 ns
+     - 201.8 and 198.8 ns
+     - 219.6 and 221.0 ns
    * - Settling difference, worst (row within 10%)
-     - 9.0%
-     - 4.3%
-     - 13.4%, open
+     - 1.66%
+     - 1.92%
+     - 1.34%
    * - THD at 100 kHz, full scale, vicm 2.15 V, channel and model
-     - -88.0 and -88.9 dB
-     - -92.8 and -85.8 dB
-     - -106.7 and -102.7 dB
-   * - Output from a 1 MHz tone on channel 1, channel and model
-     - -84.96 and -84.96 dB
-     - -84.26 and -84.24 dB
-     - -85.73 and -85.73 dB
-   * - Model phase margin, worst vicm
-     - 63.8 deg
-     - 65.6 deg
-     - 62.7 deg
+     - -88.0 and -88.1 dB
+     - -92.9 and -93.1 dB
+     - -112.8 and -111.1 dB
+   * - Differential phase margin, worst vicm, channel and model
+     - 70.2 and 70.3 deg
+     - 72.0 and 72.3 deg
+     - 68.7 and 68.9 deg
+   * - Phase margin difference, worst vicm (row within 3 deg)
+     - 0.19 deg
+     - 0.22 deg
+     - 0.14 deg
+   * - Gain difference, worst vicm (row within 0.1%)
+     - 0.0010%
+     - 0.0015%
+     - 0.0012%
+   * - Model gain error against -2, worst vicm (row within 1%)
+     - 0.046%
+     - 0.077%
+     - 0.028%
+   * - Switch fit residual, worst vicm (row at most 0.1 Ohm)
+     - 0.016 Ohm
+     - 0.056 Ohm
+     - 0.011 Ohm
+   * - Output from a 1 MHz tone on channel 1, channel and model (estimate)
+     - -85.01 and -85.01 dB
+     - -84.31 and -84.30 dB
+     - -85.78 and -85.78 dB
 
-The model follows the channel's loop within a degree of phase margin and its
-crosstalk within 0.1 dB at every corner. Its 0.1% settling time agrees
-within 10% at tt and ss_cold, but not at ff_hot with vicm 2.15 V. There,
-as at tt, the transistors overshoot by about 4% as a full-scale slew ends,
-and their first ring peaks just outside the 2 mV band, which adds about 35 ns
-to their settling time. The model overshoots by 1.5%. A small step gives
-the same waveform on both, so the difference lies in how the first stage
-leaves slewing at the high input common mode, which the model does not
-carry. The row stays open, with its three recorded attempts in
-``doc/design_notes.rst``. The model's THD at the 100 kHz point agrees within
-1 dB at tt, as its row asks, but reads 7 dB high at ss_cold and 4 dB high at
-ff_hot, so treat the model's distortion away from tt as pessimistic.
+On the schematic the model settles within 2% of the channel, follows its
+loop within 0.3 degree and its gain within 0.002%, at every corner. Its THD
+at 100 kHz agrees within 0.2 dB at tt and ss_cold, and reads 1.7 dB high at
+ff_hot, where the switch path is almost flat over the swing and the THD is
+about 20 dB lower than at the other corners. The model reads low at tt and
+ss_cold and high at ff_hot, so take its sweeps as estimates within the 3 dB
+that the row allows.
+
+Second load
+~~~~~~~~~~~
+
+The model is fitted with the ADC's 4 pF on each output, and the load enters
+only through the output stage's own impedance. To check that, the
+``model_load`` testbench fits the model as above and then runs the model
+and the channel with a second 4 pF on each output, 8 pF in all. No row uses
+it, so ``signoff run`` leaves it out and CI does not run it. Run it by hand
+with ``make load``, or with ``signoff sim signoff/sagvane.toml model_load
+--corner tt --schematic`` as here.
+
+.. list-table:: 8 pF on each output at tt (model against schematic, ``signoff sim signoff/sagvane.toml model_load --corner tt --schematic``, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - vicm 1.15 V
+     - vicm 2.15 V
+   * - 0.1% settling, channel and model
+     - 310.0 and 306.6 ns (1.1%)
+     - 323.9 and 318.3 ns (1.8%)
+   * - Differential phase margin, channel and model
+     - 61.5 and 61.8 deg
+     - 60.0 and 60.2 deg
+   * - Loop unity-gain frequency, channel and model
+     - 4.73 and 4.71 MHz
+     - 4.75 and 4.73 MHz
+
+With 4 pF the same channel settles in 190.1 and 210.0 ns with 71.4 and 70.2
+degrees of margin, so the model follows a doubled load within 2%.
 
 Model sweeps
 ~~~~~~~~~~~~
 
-The sweeps below are from the ``sweeps`` testbench run by ``make sweeps`` on
-2026-12-25 at commit 32e2bc4, at each corner with its own fit. THD is of the
-differential output, full scale (2 Vpp differential) and half scale, at vicm
-2.15 V, where the switch sets it. Crosstalk is the differential output for
-a 1 V differential tone on channel 1 with channel 0 selected, at vicm
-1.65 V.
+The sweeps below are from ``signoff sim signoff/sagvane.toml sweeps --corner
+CORNER --schematic`` on 2026-12-25, the model fitted at each corner from the
+schematic blocks as above. ``make sweeps`` runs the same testbench on the
+core-extracted blocks. THD is of the differential output, full scale
+(2 Vpp differential) and half scale, at vicm 2.15 V, where the switch sets
+it. Crosstalk is the differential output for a 1 V differential tone on
+channel 1 with channel 0 selected, at vicm 1.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -497,40 +612,41 @@ a 1 V differential tone on channel 1 with channel 0 selected, at vicm
      - ss_cold
      - ff_hot
    * - THD, full scale, 1 kHz to 100 kHz
-     - -88.9 dB
-     - -85.8 dB
-     - -102.5 to -102.7 dB
+     - -88.1 to -88.3 dB
+     - -92.9 to -93.1 dB
+     - -110.1 to -111.1 dB
    * - THD, full scale, 300 kHz
-     - -85.0 dB
-     - -84.1 dB
-     - -87.8 dB
+     - -85.1 dB
+     - -88.3 dB
+     - -90.4 dB
    * - THD, half scale, 1 kHz to 100 kHz
-     - -100.8 to -100.9 dB
-     - -103.9 to -104.1 dB
-     - -122.2 to -122.9 dB
+     - -100.7 to -100.8 dB
+     - -102.4 to -102.6 dB
+     - -121.4 to -122.2 dB
    * - THD, half scale, 300 kHz
-     - -97.1 dB
-     - -99.0 dB
-     - -99.9 dB
-   * - Crosstalk at 100 kHz
+     - -97.5 dB
+     - -99.6 dB
+     - -102.5 dB
+   * - Crosstalk at 100 kHz (estimate)
      - -105.1 dB
      - -104.1 dB
      - -105.7 dB
-   * - Crosstalk at 1 MHz
+   * - Crosstalk at 1 MHz (estimate)
      - -85.1 dB
-     - -84.1 dB
+     - -84.2 dB
      - -85.7 dB
-   * - Crosstalk at 10 MHz
-     - -69.5 dB
-     - -68.5 dB
-     - -71.0 dB
+   * - Crosstalk at 10 MHz (estimate)
+     - -70.0 dB
+     - -69.2 dB
+     - -71.2 dB
 
 Below 100 kHz the model's THD is flat, set by the switch path's curvature.
 At 300 kHz the third harmonic lies near 1 MHz, where the loop gain is about
 14 dB, and the output stage's distortion shows. Every figure meets the
 -66 dB of the specification, which asks for it at 10 kHz only. Crosstalk
 rises 20 dB a decade through the open switch's capacitance up to about
-10 MHz, near the loop's crossing, then falls with the loop. No sweep point failed.
+10 MHz, near the loop's crossing, then falls with the loop. No sweep point
+failed.
 
 .. figure:: plots/thd_sweep.png
 
@@ -538,7 +654,8 @@ rises 20 dB a decade through the open switch's capacitance up to about
 
 .. figure:: plots/crosstalk_sweep.png
 
-   Model crosstalk against frequency, vicm 1.65 V (``doc/plots/sweeps.gp``).
+   Model crosstalk against frequency, vicm 1.65 V, an estimate until the
+   mux is drawn (``doc/plots/sweeps.gp``).
 
 Figures without a row
 ---------------------

@@ -190,9 +190,10 @@ The figures of the first five notes below come from ``signoff sim
 signoff/sagvane.toml model --corner CORNER`` runs on 2026-12-25, each
 fitting the model afresh from the extracted OTA, CMFB and rnet and the
 schematic switch, with 60 uA in each output sink. The later figures come
-from runs of the same testbench with ``--schematic`` and the 80 uA sinks,
-in which every block is simulated from its schematic. The extracted core
-with the 80 uA sinks was not run for these notes.
+from runs of the same testbench with ``--schematic`` and the 80 uA sinks on
+2026-12-25, in which every block is simulated from its schematic (model
+against schematic). The extracted core with the 80 uA sinks was not run for
+these notes, because the OTA's layout is being redrawn.
 
 Loop gain halved by the node shunt
    The first model scaled its state nodes by 1 pF, so the second pole's
@@ -347,7 +348,34 @@ Output load typed in
    output at tt (``signoff sim signoff/sagvane.toml model_load --corner tt
    --schematic``) the channel settles in 310.0 and 323.9 ns and the model
    in 306.6 and 318.3 ns (1.1% and 1.8%, vicm 1.15 and 2.15 V), and the
-   loop margins are 61.5 and 60.0 degrees against 61.8 and 60.2.
+   loop margins of the channel are 61.5 and 60.0 degrees against 61.8 and
+   60.2 on the model.
+
+Second-load testbench and CI
+   The ``model_load`` testbench has no row. A run of ``signoff run`` on a
+   scratch configuration with one bench that a row uses and one that no row
+   uses simulated only the first, and its report noted "not run, as no row
+   uses them" for the other. CI therefore spends nothing on
+   ``model_load``, as on ``sweeps``, ``noise`` and ``overload``, so it stays
+   in the configuration without a row and is run by hand with ``make
+   load``. Its figures are recorded in the datasheet.
+
+Switch fault with the per-side model
+   The planted fault ``tests/faults/tgate_pmos_narrow.patch`` draws both
+   PMOS of the transmission gate ten times too narrow. Applied to a copy of
+   the project, with ``signoff sim signoff/sagvane.toml model --corner tt
+   --schematic`` on 2026-12-25, the switch path at vicm 2.15 V read 812 Ohm
+   (634 to 1125 Ohm over the fitted span) against 574 Ohm, and the model's
+   gain -1.9747 against the channel's -1.9746. ``model_gain_error`` failed
+   with 1.27%, and ``model_switch_residual`` with 0.74 Ohm. Every other row
+   held.
+
+Run time of the model testbench
+   ``/usr/bin/time`` of ``signoff sim signoff/sagvane.toml model --corner
+   CORNER --schematic``, one ngspice thread, gave 39.7 s of user and system
+   time at tt, 38.9 s at ss_cold and 35.7 s at ff_hot, and 33.3 s with the
+   switch fault at tt. ``model_load`` took 21.8 s at tt and ``sweeps`` 18.0
+   to 22.3 s a corner. The core-extracted runs were not timed.
 
 Simulation
 ----------

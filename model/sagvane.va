@@ -109,8 +109,9 @@ module sagvane_model(in0p, in0n, in1p, in1n, in2p, in2n, in3p, in3n,
         I(vxn, avss) <+ c_in * ddt(V(vxn, avss));
 
         // Steer the tail between the two first-stage nodes
-        // Node gaten drives outn and is pulled down as vxp rises. Each node
-        // rests at minus the PMOS overdrive, so its voltage is the gate's.
+        // Each node is its PMOS gate taken from avdd less the threshold, so
+        // it rests at minus the overdrive. Node gaten drives outn and is
+        // pulled down as vxp rises.
         vid = V(vxp, vxn);
         x = gm_first * vid / i_tail;
         steer = i_tail * tanh(x + k_knee * x * x * x);

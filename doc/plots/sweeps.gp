@@ -2,8 +2,7 @@
 
 # The plots are made by "make sweeps" from one signoff sim run of the sweeps
 # testbench at tt, ss_cold and ff_hot, and committed beside this script. The
-# model's parameters are fitted at each corner from the extracted OTA, CMFB
-# and rnet and the schematic switch.
+# datasheet names the run of the committed plots.
 runs = 'build/sweeps/spec/sweeps/'
 corners = 'tt ss_cold ff_hot'
 
@@ -19,6 +18,7 @@ set output 'doc/plots/thd_sweep.png'
 set title 'Model THD, vicm 2.15 V, full scale (solid) and half scale (dashed)'
 set ylabel 'THD (dB)'
 set xrange [500:500e3]
+set key outside right top
 plot for [corner in corners] runs.corner.'/thd_sweep.txt' \
          using 1:($2 == 2.15 && strcol(3) eq 'full' ? $4 : 1/0) skip 1 with linespoints lw 2 title corner.', full' noenhanced, \
      for [corner in corners] runs.corner.'/thd_sweep.txt' \

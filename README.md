@@ -100,6 +100,7 @@ the project's sign-off tool, which is installed on the team's machines.
 | `make check` | builds everything from source, measures the latch-up and wide-metal spacing rules on the layouts, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line `check: N passed, N failed` |
 | `make crossings` | runs the crossing corners outside CI (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
 | `make sweeps` | runs the model's THD and crosstalk sweeps at each corner outside CI and plots them, recorded in the datasheet |
+| `make load` | runs the model against the channel with a second 4 pF on each output at tt, outside CI, recorded in the datasheet |
 | `make plots` | redraws the datasheet curves and layout pictures from runs at tt |
 
 `.ci/run` installs the Debian packages it uses, checks the tools above and
