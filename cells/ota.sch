@@ -7,7 +7,9 @@ E {}
 T {Fully differential two-stage OTA} -520 -560 0 0 0.4 0.4 {}
 T {PMOS loads, 10u/1u at 10 uA, 1:1 with the cmc diode} -110 -380 0 0 0.2 0.2 {}
 T {input pair, 12u/1u at 10 uA each
-for gm1 about 128 uA/V} -80 -115 0 0 0.2 0.2 {}
+for gm1 about 128 uA/V, four 3 um fingers} -80 -115 0 0 0.2 0.2 {}
+T {MD1: the input pair's dummies, four two-finger
+cells at the row ends, every terminal on avss} 80 -240 0 0 0.2 0.2 {}
 T {tail, 40u/4u, two units of the bias diode, 20 uA} 80 10 0 0 0.2 0.2 {}
 T {second stage, 120u/1u at 80 uA for gm2 about 0.7 mA/V} -700 -380 0 0 0.2 0.2 {}
 T {sinks, 160u/4u, eight units, 80 uA, for the slew into 4 pF
@@ -82,9 +84,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -140 -320 0 1 {name=M4 l=1u w=10u ng=2 m=1 model=
 C {lab_pin.sym} -160 -320 0 0 {name=l1 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -320 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -320 0 1 {name=l2 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 -140 0 0 {name=M1 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 -140 0 0 {name=M1 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 -140 0 1 {name=l3 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 -140 0 1 {name=M2 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -140 0 1 {name=M2 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -140 0 0 {name=l4 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 20 0 0 {name=M3 l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 20 0 1 {name=l5 lab=avss}
@@ -107,3 +109,8 @@ C {sg13g2_pr/rppd.sym} 220 -200 3 0 {name=R2 w=1e-6 l=15.21e-6 model=rppd body=a
 C {lab_pin.sym} 160 -240 0 0 {name=l15 lab=g2p}
 C {lab_pin.sym} 250 -200 0 1 {name=l16 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 310 -200 3 0 {name=C2 model=cap_cmim w=28.87e-6 l=28.87e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -200 0 0 {name=MD1 l=1u w=24u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -200 0 0 {name=l17 lab=avss}
+C {lab_pin.sym} 80 -230 0 1 {name=l18 lab=avss}
+C {lab_pin.sym} 80 -200 0 1 {name=l19 lab=avss}
+C {lab_pin.sym} 80 -170 0 1 {name=l20 lab=avss}

@@ -1,14 +1,16 @@
 # Sagvane gain resistors
 
 # Unit row, left to right
-# The four groups alternate as C A D D B C then C B D D A C (C rf p, A rin p,
-# D rf n, B rin n), so every group has its centroid at the middle of the row.
+# The groups run C A D D B C and D B C C A D, then the same turned end for
+# end with p and n exchanged (C rf p, A rin p, D rf n, B rin n). Every group
+# has its centroid at the middle of the row, and each unit's partner of the
+# other side sits at its image through that middle.
 set row {
     RDI1 RDF1
-    RFP1 RIP1 RFN1 RFN2 RIN1 RFP2
-    RFP3 RIN2 RFN3 RFN4 RIP2 RFP4
-    RFP5 RIP3 RFN5 RFN6 RIN3 RFP6
-    RFP7 RIN4 RFN7 RFN8 RIP4 RFP8
+    RFP8 RIP1 RFN2 RFN1 RIN4 RFP7
+    RFN3 RIN3 RFP6 RFP5 RIP2 RFN4
+    RFP4 RIN2 RFN5 RFN6 RIP3 RFP3
+    RFN7 RIP4 RFP1 RFP2 RIN1 RFN8
     RDF2 RDI2
 }
 
@@ -17,34 +19,24 @@ set lengths {RIP 75.63 RIN 75.63 RDI 75.63 RFP 76.88 RFN 76.88 RDF 76.88}
 set width 2
 
 # Straps, each joining the unit terminals of one net
-# Ports come first, so their tracks lie nearest the block edge.
+# The n units are turned end for end, so each line holds a strap above the
+# row and its image below it, at the same distance from the row. The ports
+# come first, nearest the row, in the order outp vxp mxp above and outn vxn
+# mxn below.
 set straps {
-    mxp  {RIP1 top}
-    mxn  {RIN1 top}
-    vxp  {RIP4 top RFP1 top}
-    vxn  {RIN4 top RFN1 top}
-    outp {RFP8 top}
-    outn {RFN8 top}
-    ip1  {RIP1 bottom RIP2 bottom}
-    ip2  {RIP2 top RIP3 top}
-    ip3  {RIP3 bottom RIP4 bottom}
-    in1  {RIN1 bottom RIN2 bottom}
-    in2  {RIN2 top RIN3 top}
-    in3  {RIN3 bottom RIN4 bottom}
-    fp1  {RFP1 bottom RFP2 bottom}
-    fp2  {RFP2 top RFP3 top}
-    fp3  {RFP3 bottom RFP4 bottom}
-    fp4  {RFP4 top RFP5 top}
-    fp5  {RFP5 bottom RFP6 bottom}
-    fp6  {RFP6 top RFP7 top}
-    fp7  {RFP7 bottom RFP8 bottom}
-    fn1  {RFN1 bottom RFN2 bottom}
-    fn2  {RFN2 top RFN3 top}
-    fn3  {RFN3 bottom RFN4 bottom}
-    fn4  {RFN4 top RFN5 top}
-    fn5  {RFN5 bottom RFN6 bottom}
-    fn6  {RFN6 top RFN7 top}
-    fn7  {RFN7 bottom RFN8 bottom}
+    outp {RFP8 top}            outn {RFN8 bottom}
+    vxp  {RIP4 top RFP1 top}   vxn  {RIN4 bottom RFN1 bottom}
+    mxp  {RIP1 top}            mxn  {RIN1 bottom}
+    ip2  {RIP2 top RIP3 top}   in2  {RIN2 bottom RIN3 bottom}
+    in1  {RIN1 top RIN2 top}   ip1  {RIP1 bottom RIP2 bottom}
+    fp2  {RFP2 top RFP3 top}   fn2  {RFN2 bottom RFN3 bottom}
+    fn1  {RFN1 top RFN2 top}   fp1  {RFP1 bottom RFP2 bottom}
+    fp4  {RFP4 top RFP5 top}   fn4  {RFN4 bottom RFN5 bottom}
+    in3  {RIN3 top RIN4 top}   ip3  {RIP3 bottom RIP4 bottom}
+    fp6  {RFP6 top RFP7 top}   fn6  {RFN6 bottom RFN7 bottom}
+    fn3  {RFN3 top RFN4 top}   fp3  {RFP3 bottom RFP4 bottom}
+    fn5  {RFN5 top RFN6 top}   fp5  {RFP5 bottom RFP6 bottom}
+    fn7  {RFN7 top RFN8 top}   fp7  {RFP7 bottom RFP8 bottom}
 }
 set ports {mxp mxn vxp vxn outp outn avss}
 set dummies {RDI1 RDF1 RDF2 RDI2}
@@ -78,6 +70,7 @@ foreach unit $row {
     dict set half $unit [expr {$length / 2}]
     incr column
 }
+set right [expr {$column * $pitch}]
 
 # Add EXTBlock over each resistor body and its contacts
 # Magic's GDS style writes no EXTBlock for rppd, so each device cell gets a
@@ -131,17 +124,24 @@ foreach {net terminals} $straps {
         paint_box via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 
-    # Run port tracks to the left edge of the block
+    # Run each port's track to the nearer edge of the block
     set left [expr {[tcl::mathfunc::min {*}$xs] - $stub_width / 2}]
+    set right_end [expr {[tcl::mathfunc::max {*}$xs] + $stub_width / 2}]
+    set edge ""
     if {$net in $ports} {
-        set left 0
+        if {$left < $right - $right_end} {
+            set left 0
+            set edge $left
+        } else {
+            set right_end $right
+            set edge [expr {$right - 0.5}]
+        }
     }
-    set right [expr {[tcl::mathfunc::max {*}$xs] + $stub_width / 2}]
-    paint_box m1 $left [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
-    set track($net) [list $left $y]
+    paint_box m1 $left [expr {$y - $track_width / 2}] $right_end [expr {$y + $track_width / 2}]
+    set track($net) [list [expr {$edge eq "" ? ($left + $right_end) / 2 : $edge + 0.25}] $y]
 }
 
-# Label the ports on their metal
+# Label the ports and the inner nets on their metal
 set number 0
 foreach net $ports {
     incr number
@@ -150,11 +150,17 @@ foreach net $ports {
         set y [expr {[dict get $half RDI1] + 0.5}]
     } else {
         lassign $track($net) x y
-        set x [expr {$x + 0.25}]
     }
     box ${x}um ${y}um ${x}um ${y}um
     label $net c m1
     port make $number
+}
+foreach {net terminals} $straps {
+    if {$net ni $ports} {
+        lassign $track($net) x y
+        box ${x}um ${y}um ${x}um ${y}um
+        label $net c m1
+    }
 }
 
 gds write rnet
