@@ -1,7 +1,6 @@
 # Coupling balance of a drawn block's differential nets
 
 namespace eval coupling {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Each net and its mirror image across the block's centre line
@@ -21,10 +20,11 @@ namespace eval coupling {
     # and it is the size of a single crossing of two narrow wires.
     variable floor 0.1
 
-    # Magic names an unlabelled net after a corner of its first tile, such as
-    # a resistor body's own node. Such a name tells nothing of the side the
-    # net lies on, so all of them count as one net, its own mirror image.
-    variable unnamed {^[a-z]_n?[0-9]+_n?[0-9]+#$}
+    # Magic and signoff name an unlabelled net after a point of its first
+    # tile (a_3100_9830# or net_15_5_49_15), here only the resistor bodies.
+    # Such a name tells nothing of the side the net lies on, so all of them
+    # count as one net, its own mirror image.
+    variable unnamed {^([a-z]_n?[0-9]+_n?[0-9]+#|net_[n0-9_]+)$}
     variable pool unlabelled
 }
 
@@ -43,44 +43,74 @@ proc coupling::femto {text} {
     return [expr {double($body) * $scale}]
 }
 
-# Read every coupling of an extracted netlist into a dict keyed by net pair
-# Lines that are neither a capacitor, a device, a directive nor a comment
-# stop the read, so that a damaged netlist never passes.
-proc coupling::capacitances {path} {
+# Give the net that a netlist node belongs to
+# With wire resistance a net comes in pieces named NET__..., which are
+# joined again, and every unlabelled net goes to the pool.
+proc coupling::net {node} {
     variable unnamed
     variable pool
+    set node [regsub {__.*$} $node {}]
+    expr {[regexp $unnamed $node] ? $pool : $node}
+}
+
+# Read every coupling of one subcircuit into a dict keyed by net pair
+# Lines that are neither a capacitor, a device, a directive nor a comment
+# stop the read, and so does a subcircuit without its end.
+proc coupling::capacitances {path block} {
     if {![file isfile $path]} {
         error "cannot open $path: no such file"
     }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set lines [split [regsub -all {\n\s*\+} [read $channel] " "] \n]
     close $channel
 
     set caps [dict create]
     set count 0
     set index 0
+    set state before
     foreach line $lines {
         incr index
         set line [string trim $line]
-        if {$line eq "" || [string match {[*.+XxMmRrDd]*} $line]} {
+        if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)(\s+\*\*FLOATING)?$} $line -> first second value]} {
+        regexp {^(\S+)\s*(\S*)} $line -> first name
+        set first [string tolower $first]
+        if {$state eq "before"} {
+            if {$first eq ".subckt" && $name eq $block} {
+                set state inside
+            }
+            continue
+        }
+        if {$state eq "after"} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set state after
+            continue
+        }
+        if {[string match {[xmrdq.]*} $first]} {
+            continue
+        }
+        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> one two value]} {
             error "$path line $index is not a capacitor: $line"
         }
-        if {[catch {femto $value} farads]} {
-            error "$path line $index: $farads"
-        }
-        set nets {}
-        foreach net [list $first $second] {
-            lappend nets [expr {[regexp $unnamed $net] ? $pool : $net}]
+        if {[catch {femto $value} femtos]} {
+            error "$path line $index: $femtos"
         }
         incr count
+        set nets [list [net $one] [net $two]]
         if {[lindex $nets 0] eq [lindex $nets 1]} {
             continue
         }
         set key [lsort $nets]
-        dict set caps $key [expr {([dict exists $caps $key] ? [dict get $caps $key] : 0.0) + $farads}]
+        dict set caps $key [expr {([dict exists $caps $key] ? [dict get $caps $key] : 0.0) + $femtos}]
+    }
+    if {$state eq "before"} {
+        error "$path holds no subcircuit $block"
+    }
+    if {$state eq "inside"} {
+        error "$path ends inside subcircuit $block"
     }
     if {$count == 0} {
         error "$path holds no capacitance"
@@ -95,8 +125,9 @@ proc coupling::between {caps first second} {
 }
 
 # Compare each net's couplings with its partner's to the mirror images
-# Returns the worst as percent, net, partner, other net, its mirror and both
-# couplings in fF, with one line of it for each pair.
+# Each comparison is the difference as a share of the larger coupling. The
+# result is the worst of each pair, as percent, net, partner, other net,
+# its mirror and both couplings in fF.
 proc coupling::compare {caps pairs} {
     variable floor
     set mirror [dict create]
@@ -111,8 +142,7 @@ proc coupling::compare {caps pairs} {
         dict lappend neighbours $second $first
     }
 
-    set worst {}
-    set lines {}
+    set worsts {}
     foreach {net partner} $pairs {
         foreach name [list $net $partner] {
             if {![dict exists $neighbours $name]} {
@@ -121,19 +151,13 @@ proc coupling::compare {caps pairs} {
         }
 
         # Gather every net that either side couples to, on the p side's terms
-        set others {}
-        foreach other [dict get $neighbours $net] {
-            lappend others $other
-        }
+        set others [dict get $neighbours $net]
         foreach other [dict get $neighbours $partner] {
             lappend others [expr {[dict exists $mirror $other] ? [dict get $mirror $other] : $other}]
         }
 
-        set pairWorst {}
+        set worst {}
         foreach other [lsort -unique $others] {
-            if {$other eq $net} {
-                continue
-            }
             set image [expr {[dict exists $mirror $other] ? [dict get $mirror $other] : $other}]
             set a [between $caps $net $other]
             set b [between $caps $partner $image]
@@ -141,34 +165,36 @@ proc coupling::compare {caps pairs} {
             if {$larger < $floor} {
                 continue
             }
-            set pct [expr {100.0 * abs($a - $b) / $larger}]
-            set entry [list $pct $net $partner $other $image $a $b]
-            if {$pairWorst eq "" || $pct > [lindex $pairWorst 0]} {
-                set pairWorst $entry
+            set percent [expr {100.0 * abs($a - $b) / $larger}]
+            if {$worst eq "" || $percent > [lindex $worst 0]} {
+                set worst [list $percent $net $partner $other $image $a $b]
             }
         }
-        if {$pairWorst eq ""} {
-            continue
-        }
-        lappend lines $pairWorst
-        if {$worst eq "" || [lindex $pairWorst 0] > [lindex $worst 0]} {
-            set worst $pairWorst
+        if {$worst ne ""} {
+            lappend worsts $worst
         }
     }
-    if {$worst eq ""} {
+    if {[llength $worsts] == 0} {
         error "no coupling of a listed pair reaches $floor fF"
     }
-    return [list $worst $lines]
+    return $worsts
+}
+
+# Pick the largest imbalance
+proc coupling::worst {worsts} {
+    lindex [lsort -real -decreasing -index 0 $worsts] 0
 }
 
 # Describe one comparison
 proc coupling::describe {entry} {
-    lassign $entry pct net partner other image a b
-    format "%s to %s %.3f fF against %s to %s %.3f fF, %.1f%%" $net $other $a $partner $image $b $pct
+    lassign $entry percent net partner other image a b
+    format "%s to %s %.3f fF against %s to %s %.3f fF, %.1f%%" $net $other $a $partner $image $b $percent
 }
 
-proc coupling::main {arguments} {
-    variable root
+# Measure one block's netlist and print its worst imbalance
+# The netlist is signoff's extraction of the block, which a command bench
+# finds in SIGNOFF_NETLIST, unless one is given.
+proc coupling::run {arguments} {
     variable pairs
     variable floor
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
@@ -178,35 +204,29 @@ proc coupling::main {arguments} {
     if {![dict exists $pairs $block]} {
         error "no pair table for block $block"
     }
-
-    # Extract the drawn block flat, unless a netlist is given
     if {[llength $arguments] == 2} {
         set netlist [lindex $arguments 1]
+    } elseif {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        set netlist $::env(SIGNOFF_NETLIST)
     } else {
-        if {[info exists ::env(SIGNOFF_DIR)]} {
-            set folder $::env(SIGNOFF_DIR)
-        } else {
-            set folder [file join $root build coupling $block]
-        }
-        uplevel #0 [list source [file join $root scripts extract.tcl]]
-        ::extract::run $block [file join $root build gds $block.gds] $folder
-        set netlist [file join $folder $block.spice]
+        error "no netlist given and SIGNOFF_NETLIST is not set"
     }
 
     # Read the couplings and compare each pair
-    set caps [capacitances $netlist]
-    puts "coupling: read [dict size $caps] couplings from $netlist, floor $floor fF"
-    lassign [compare $caps [dict get $pairs $block]] worst lines
-    foreach entry $lines {
+    set caps [capacitances $netlist $block]
+    puts "coupling: read [dict size $caps] net pairs of $block from $netlist, floor $floor fF"
+    set worsts [compare $caps [dict get $pairs $block]]
+    foreach entry $worsts {
         puts "coupling: [describe $entry]"
     }
+    set worst [worst $worsts]
     puts "coupling: worst [describe $worst]"
     puts [format "coupling_imbalance_pct = %.3f" [lindex $worst 0]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {coupling::main $argv} message]} {
-        puts stderr "coupling: $message"
+    if {[catch {coupling::run $argv} message]} {
+        puts "coupling: FAILED, $message"
         exit 1
     }
 }
