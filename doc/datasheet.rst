@@ -696,32 +696,74 @@ matches its schematic in LVS in the CI run.
      - Area
      - Matching
    * - ota
-     - 7718 um2
-     - Input pair and loads ABBA with dummies, tail and output sinks in one common-centroid NMOS row with dummies, second stage, nulling resistors and Miller capacitors mirrored about the centre line
+     - 11505 um2
+     - Input pair crossed over two rows with its dummies (MD1) on avss at the row ends, loads crossed over two rows, tail and output sinks in one common-centroid group over four rows, second stage crossed over two rows, every mirror with 5 um fingers like the bias reference, every strap mirrored about the centre line, the halves of each differential net joined across it on Metal5 jogs between avss shields, nulling resistors and Miller capacitors mirrored
    * - cmfb
-     - 7519 um2
-     - Each pair ABBA with dummies, the four tails in two rows about one centroid with dummies, the cmc diode and fixed source side by side, the degeneration resistors at the sides
+     - 16621 um2
+     - Pair A and pair B interleaved about one centroid in two rows with dummies, the four tails likewise, RA and RB interdigitated in one row of 34 um segments with end dummies, the sa and sb columns mirrored, the joins across the centre line in channels between avss shields
    * - rnet
      - 9212 um2
-     - All 24 rin and rf units of both sides in one row, interdigitated about the centre with end dummies tied to avss
+     - All 24 rin and rf units of both sides in one row, each unit's partner of the other side at its image through the centre, port tracks outp, vxp, mxp above the row and outn, vxn, mxn below it, end dummies tied to avss
    * - select logic
      - 426 um2 of cells in a 140.6 um by 142.4 um die
      - Placed and routed by the stock flow
 
+Each drawn block's configuration holds two rows on its arrangement, both at
+tt only, because no corner moves the drawn geometry. The centroid row
+(``scripts/centroid.tcl``) reads the device positions of the flat
+extraction and gives the largest distance between the area-weighted
+centroids of the groups of one matched set, at most 0.1 um. The coupling
+row (``scripts/coupling.tcl``) reads the coupling capacitances of the
+netlist that signoff extracts. It compares each p net's coupling to every
+other net with its n partner's coupling to that net's mirror image, and
+gives the largest difference as a share of the larger coupling, at most
+20%. A comparison where both couplings are under 0.1 fF is left out, and
+the unlabelled resistor bodies count as one net.
+
+The figures below are extracted, from ``signoff run signoff/ota.toml``,
+``signoff run signoff/cmfb.toml`` and ``signoff run signoff/rnet.toml`` on
+2026-12-25, each of which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Centroid offset (``*_centroid``)
+     - Coupling imbalance (``*_coupling``)
+     - Worst coupling
+   * - ota
+     - 0.000 um
+     - 1.6%
+     - g2n to outp 0.150 fF against g2p to outn 0.152 fF
+   * - cmfb
+     - 0.000 um
+     - 14.3%
+     - ra2 to the resistor bodies 0.169 fF against rb2 0.145 fF
+   * - rnet
+     - 0.000 um
+     - 0.0%
+     - every comparison equal to within 1 aF
+
+The CMFB's figure comes from the middle straps of RA and RB (ra2 and rb2).
+Both cross the centre line, so they stand at two heights above the
+resistor row and are not mirrored. The difference is 0.024 fF between two
+inner nodes of the degeneration.
+
 Two of the kit's rules are measured again by ``scripts/layout_rules.py`` in
 ``make check``, on every drawn analog block. Every part of an N+ area outside
 an n-well lies within 20 um of a substrate tie (LU.b): the worst distance is
-5.44 um in the OTA and 3.95 um in the CMFB, and rnet has no N+ area. No
+2.94 um in the OTA and 3.95 um in the CMFB, and rnet has no N+ area
+(``scripts/layout_rules.py build/gds/*.gds`` on the layouts above). No
 drawn block breaks the wide-metal spacing rules on Metal1 to Metal5 and
 TopMetal2.
 
 .. figure:: plots/ota_layout.png
 
-   OTA, 7718 um2 (``doc/plots/layout.py``).
+   OTA, 11505 um2 (``doc/plots/layout.py``).
 
 .. figure:: plots/cmfb_layout.png
 
-   CMFB, 7519 um2 (``doc/plots/layout.py``).
+   CMFB, 16621 um2 (``doc/plots/layout.py``).
 
 .. figure:: plots/rnet_layout.png
 

@@ -156,7 +156,10 @@ Gate via on a thin contact
 Input-pair dummies that LVS kept
    With their gates on avss and their drains and sources on the tail, the
    input pair's dummies were not dropped by LVS (6 NMOS against 5). Their
-   gates now sit on the tail, so each dummy is shorted and dropped.
+   gates were then put on the tail, so each dummy was shorted and dropped,
+   but it left the dummies on a signal. In the redraw every terminal of a
+   dummy is on avss, and the schematic declares them as MD1 (24u/1u, eight
+   fingers). LVS drops the shorted device on both sides.
 
 Spacing check blind between two wide lines
    The project's own wide-metal spacing check first used KLayout's
@@ -179,9 +182,33 @@ Second stage and CMFB halves off centre
    tt`` and the same for the CMFB) reads 16.56 um between M6 and M7, which
    stand one on each side of the centre line, and 182.47 um between RA and
    RB, with 74.76 um between pair A and pair B. Every other matched group
-   of the three blocks sits on its set's centre to within 1 nm. The fix is
-   the common-centroid second stage and the interdigitated CMFB halves of
-   the redraw.
+   of the three blocks sits on its set's centre to within 1 nm. The redraw
+   crosses M6 and M7 over two rows and interleaves RA with RB and pair A
+   with pair B about one centroid. ``signoff run`` on each block then gave
+   0.000 um in every set (2026-12-25).
+
+Coupling check blind to signoff's net names
+   The first coupling script ran a Magic extraction of its own beside
+   signoff's, and it pooled the nets that Magic names after a position
+   (``a_3100_9830#``). To read the netlist that signoff had already
+   extracted, it was pointed at that netlist and read 100% in the OTA and
+   failed in rnet with "no net mxp". signoff names the resistor bodies
+   after a position in another style (``net_15_5_49_15``), and with wire
+   resistance (rnet) it splits every net into pieces named ``NET__...``.
+   The script now joins the pieces and pools both styles, and reads 1.6%
+   (OTA), 14.3% (CMFB) and 0.0% (rnet), in about 0.02 s of CPU time for
+   each block.
+
+Planted faults that no longer applied
+   After the redraw of the strap and device tables, the three layout faults
+   were rejected by ``patch``, and ``signoff run`` on the CMFB and rnet
+   failed in its fault check. They were made again against the new tables.
+   In the new rnet table, joining fp3 to RFN4 in place of RFP4 shorts fp3
+   to fn4 (LVS catches it), and swapping RIP2 with RIN2 moves each rin
+   chain's centroid by three quarters of a column (2.34 um), so 4.68 um lie
+   between the two, while DRC, LVS, the coupling row and both gain-error
+   rows still pass (a run of the patched copy with ``--only
+   drc,lvs,pex,spec``).
 
 Model
 -----

@@ -123,8 +123,8 @@ testbench at one corner.
 | `model/` | the Verilog-A model of the channel |
 | `flow/` | the inputs of the stock OpenROAD flow for the select logic |
 | `benches/` | the ngspice testbenches, with their shared sources and loads |
-| `scripts/` | the Tcl measurements of settling, THD, start-up and offset, the model's fit and comparison, the logic and flow testbenches, the layout rule measurement and the check driver |
-| `tests/` | tcltest cases of the measurements, the model fit and the layout rule measurement, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | the Tcl measurements of settling, THD, start-up and offset, the model's fit and comparison, the logic and flow testbenches, the layout rule measurement, the centroid and coupling checks of the drawn blocks and the check driver |
+| `tests/` | tcltest cases of the measurements, the model fit, the layout rule measurement and the centroid and coupling checks, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the channel, one for each drawn block, and the headroom row on the schematic), the channel's corners that the block configurations include, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing run, which CI does not run |
 | `doc/` | the datasheet, the select logic and its flow, the crossing record, the design review table, the design notes and the plots |
