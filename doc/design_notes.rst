@@ -113,6 +113,15 @@ Falling output starved at the end of a full-scale step
    0.324 mA (``signoff sim signoff/sagvane.toml supply --corner tt
    --schematic``).
 
+Fixed CMFB source with the reference's finger width
+   Every mirror of the OTA was redrawn with the bias reference's 5 um
+   fingers. The same was tried on the CMFB's fixed source MF, as ten 5 um
+   fingers (50u/1u) in place of ten 4.85 um fingers. The outputs' common
+   mode then rose by 37 mV at ss_cold (1.190 V against 1.152 V at the low
+   output, ``signoff sim signoff/headroom.toml headroom --corner ss_cold``),
+   because MF's 4.85 units trim the 3% that the pb mirror runs high. MF
+   keeps its 4.85 um fingers.
+
 Mux and control
 ---------------
 
@@ -339,6 +348,13 @@ Settling time at vicm 2.15 V
    At ff_hot and vicm 2.15 V the falling output overshoots by 8.8 mV on the
    channel and 6.6 mV on the model, against 1.5 and 1.9 mV on the rising
    one.
+
+   With the redrawn OTA, CMFB and rnet extracted (``signoff sim
+   signoff/sagvane.toml model --corner CORNER``, 2026-12-25) the row reads
+   1.7% at tt, 5.1% at ss_cold and 1.1% at ff_hot, and the channel alone
+   (``settle`` testbench, same date) settles in 219.8 and 221.7 ns at tt,
+   216.0 and 225.0 ns at ss_cold and 221.8 and 222.1 ns at ff_hot (vicm
+   1.15 and 2.15 V). The row is met, so it has left ``signoff/pending``.
 
 Switch fit off at 2.15 V
    The sixth-order fit over 0.9 to 2.4 V left up to 2.5 Ohm of residual

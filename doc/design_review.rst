@@ -309,8 +309,9 @@ netlists, reran the model at ff_hot and mutated the select logic.
        extraction of its GDS, and prints the largest offset between groups
        that must share one.
      - ``ota_centroid``, ``cmfb_centroid`` and ``rnet_centroid`` (at most
-       0.1 um), ``tests/centroid.test``, and the planted fault
-       ``rnet_units_swapped``, caught by ``rnet_centroid``.
+       0.1 um, 0.000 um on each redrawn block), ``tests/centroid.test``, and
+       the planted fault ``rnet_units_swapped``, which LVS and every other
+       row pass and ``rnet_centroid`` catches at 4.68 um.
    * - U6
      - In the extracted netlists vxn coupled to outp with 4.31 fF against
        0.15 fF for vxp to outn in rnet, the OTA's gate straps coupled vxp to
@@ -322,14 +323,21 @@ netlists, reran the model at ff_hot and mutated the select logic.
        CMFB's stacks are mirrored.
      - ``ota_coupling``, ``cmfb_coupling`` and ``rnet_coupling``, which hold
        the coupling of each p net and its n partner to every other net
-       within 20% of each other, and ``tests/coupling.test``.
+       within 20% of each other (1.6%, 14.3% and 0.0%), and
+       ``tests/coupling.test``. The CMFB's middle degeneration straps ra2
+       and rb2 still cross the centre line at two heights, which gives its
+       14.3% (0.169 against 0.145 fF).
    * - U7
      - The OTA's input-pair dummies had every terminal on tail, and M3, M8,
        M9, M4 and M5 were drawn with 10 um or 2.5 um fingers against the
        bias reference's 5 um (M3 carried 20.23 uA against 19.88 uA).
      - minor
      - The dummies are declared in the schematic (MD1) with every terminal
-       on avss, and every mirror is drawn with 5 um fingers.
+       on avss, and M3, M8, M9, M4 and M5 are drawn with 5 um fingers. The
+       CMFB's fixed source MF keeps ten 4.85 um fingers, which trim the 3%
+       that the pb mirror runs high. With ten 5 um fingers the outputs'
+       common mode rose by 37 mV at ss_cold (``headroom`` testbench, on the
+       schematic).
      - LVS of the OTA, ``headroom``, ``supply_current`` and the OTA's own
        rows.
    * - U8
