@@ -65,7 +65,7 @@ channel: netlists logic
 	signoff sim signoff/sagvane.toml channel --corner tt
 
 # Run the crossing corners outside CI and keep the log for doc/crossings.rst
-crossings: netlists layout
+crossings: netlists layout logic
 	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.txt
 
 # Draw the datasheet plots from runs at tt; gnuplot is Debian's gnuplot-nox

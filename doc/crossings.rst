@@ -80,9 +80,10 @@ hold the same limits as in CI.
 Results
 -------
 
-Every row was met at every crossing, in the run of 2026-12-25 at commit
-13437bd (828 s on four cores, ``SIGNOFF PASS``). The table gives the worst
-figure at each crossing over the row's vicm values.
+Every row was met at every crossing, in the run of ``make crossings`` on
+2026-12-25 with the 80 uA output sinks (240 s on eight cores, 31 min of CPU
+time, ``SIGNOFF PASS``). The table gives the worst figure at each crossing
+over the row's vicm values.
 
 .. list-table::
    :header-rows: 1
@@ -99,54 +100,54 @@ figure at each crossing over the row's vicm values.
      - ff_cold_bcs
    * - Channel route error (%)
      - at most 1
-     - 0.069
-     - 0.031
-     - 0.048
-     - 0.021
-     - 0.044
-     - 0.064
-     - 0.020
-     - 0.012
+     - 0.065
+     - 0.034
+     - 0.042
+     - 0.024
+     - 0.039
+     - 0.061
+     - 0.024
+     - 0.015
    * - 0.1% settling (ns)
      - at most 1000
-     - 259
-     - 213
-     - 230
-     - 216
-     - 255
-     - 200
-     - 275
+     - 238
      - 195
+     - 220
+     - 189
+     - 239
+     - 188
+     - 229
+     - 184
    * - THD, vicm 1.15 to 2.15 V (dB)
      - at most -66
-     - -86.9
-     - -100.5
+     - -86.8
+     - -100.4
      - -87.0
      - -97.9
      - -92.0
      - -82.6
      - -98.9
-     - -99.6
+     - -99.5
    * - Gain error, nominal (%)
      - within 1
-     - -0.086
-     - 0.089
-     - -0.085
-     - 0.078
-     - -0.064
-     - -0.086
-     - 0.057
-     - 0.049
+     - -0.073
+     - 0.095
+     - -0.074
+     - 0.084
+     - -0.051
+     - -0.076
+     - 0.066
+     - 0.056
    * - Supply rejection, worst supply (dB)
      - at least 50
-     - 55.3
-     - 65.4
-     - 57.8
-     - 65.8
-     - 57.5
-     - 57.2
-     - 65.4
-     - 64.5
+     - 55.4
+     - 65.6
+     - 57.9
+     - 66.0
+     - 57.6
+     - 57.3
+     - 65.6
+     - 64.7
    * - Off-pin leakage (nA)
      - at most 5
      - 0.74
@@ -159,64 +160,64 @@ figure at each crossing over the row's vicm values.
      - 0.03
    * - Differential margin (deg)
      - at least 55
-     - 67.2
-     - 67.1
-     - 65.5
-     - 67.8
-     - 66.6
-     - 66.1
+     - 70.3
+     - 69.5
+     - 68.6
+     - 70.2
+     - 69.8
+     - 68.6
+     - 71.1
      - 68.0
-     - 65.5
    * - Common-mode margin (deg)
      - at least 50
-     - 66.6
-     - 73.6
-     - 62.6
-     - 73.8
+     - 70.2
+     - 76.5
      - 66.4
-     - 69.5
-     - 70.4
+     - 76.6
      - 69.9
+     - 72.7
+     - 73.7
+     - 73.1
    * - f_cm/f_dm
      - 0.8 to 1.25
-     - 1.10 to 1.12
-     - 0.88 to 0.89
-     - 1.16 to 1.18
-     - 0.90 to 0.91
-     - 1.08 to 1.10
-     - 0.99 to 1.00
-     - 0.99 to 1.01
-     - 0.96 to 0.97
+     - 1.09 to 1.11
+     - 0.84 to 0.85
+     - 1.15 to 1.17
+     - 0.86 to 0.87
+     - 1.07 to 1.09
+     - 0.95 to 0.97
+     - 0.98 to 1.00
+     - 0.92 to 0.93
    * - Idle differential margin (deg)
      - at least 55
-     - 68.4
-     - 68.3
-     - 66.7
+     - 71.2
+     - 70.4
+     - 69.6
+     - 71.0
+     - 70.6
+     - 69.5
+     - 71.9
      - 68.9
-     - 67.8
-     - 67.4
-     - 69.0
-     - 66.8
    * - Idle common-mode margin (deg)
      - at least 50
-     - 67.5
-     - 74.3
-     - 63.6
-     - 74.5
-     - 67.2
-     - 70.3
-     - 71.1
-     - 70.8
+     - 70.7
+     - 76.9
+     - 67.0
+     - 77.1
+     - 70.5
+     - 73.2
+     - 74.2
+     - 73.7
    * - Supply current (mA)
      - at most 0.6
-     - 0.282
-     - 0.284
-     - 0.283
-     - 0.283
-     - 0.283
-     - 0.282
-     - 0.284
-     - 0.284
+     - 0.323
+     - 0.325
+     - 0.324
+     - 0.324
+     - 0.324
+     - 0.323
+     - 0.325
+     - 0.325
    * - Level shifter flip (ns)
      - at most 200
      - 7.6
@@ -232,7 +233,7 @@ figure at each crossing over the row's vicm values.
      - 33.4
      - 36.8
      - 37.1
-     - 36.4
+     - 36.5
      - 33.8
      - 39.8
      - 31.3
@@ -269,11 +270,11 @@ figure at each crossing over the row's vicm values.
      - 1
    * - Start-up (us)
      - at most 20
-     - 9.0
+     - 8.9
      - 11.7
-     - 7.9
+     - 7.8
      - 12.9
-     - 8.7
+     - 8.6
      - 14.2
      - 12.4
      - 10.3
@@ -281,16 +282,19 @@ figure at each crossing over the row's vicm values.
      - at least 100
      - 148
      - 222
-     - 236
+     - 235
      - 158
-     - 210
+     - 209
      - 128
      - 239
      - 223
 
-The thinnest figures are the supply rejection at ss_hot (55.3 dB, set by
+The thinnest figures are the supply rejection at ss_hot (55.4 dB, set by
 the avss tone), the THD at ss_cold_bcs near vicm 1.9 V (-82.6 dB, set by the
 mux), and the headroom at ss_cold_bcs (128 mV, on the CMFB tails). The
+slowest settling is 238.5 ns at fs_hot, within the 250 ns that the 80 uA
+sinks aim at. With 60 uA sinks the crossings settled in up to 275 ns
+(ff_hot_wcs). The
 common-mode steered share peaks at ff_cold_bcs (40.3%), which CI also holds
 on the extracted CMFB in its own configuration.
 

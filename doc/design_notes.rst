@@ -478,3 +478,9 @@ Gate-level testbench that read every select as unknown
    (each of those delays is zero), and the timing checks then pass the
    inputs straight through. The routed netlist gives 0 failures in 82912
    checks, as the RTL does.
+
+Crossing run without the compiled select logic
+   ``make crossings`` built the netlists and layouts but not the select
+   logic, so on a fresh build every run of the ``main`` testbench failed
+   with no ``build/logic/select.vvp`` for its d_cosim. The target now
+   builds the logic first.
