@@ -23,13 +23,15 @@ Vs3n s3n 0 {vicm+0.225}
 * Drive the select logic's pins at dvdd level
 * The first rising clock edge is at 10 ns. Reset is released and every
 * channel change is requested half a period away from a rising edge.
-* Channels 0 to 3 are asked for in turn, 4.2 us each, then channel 0 again.
+* Channels 0 to 3 are asked for in turn, 2.1 us each, then channel 0 again.
+* A window is eight times the 250 ns settling limit, and the figures are
+* averages over its last 0.4 us.
 Vclock clock 0 pulse(0 {dvdd} 9.5n 1n 1n 9n 20n)
 Vreset reset_n 0 pwl(0 0 100n 0 101n {dvdd})
 Venable enable 0 pwl(0 0 60n 0 61n {dvdd})
-Vchannel1 channel1 0 pwl(0 0 8.2u 0 8.201u {dvdd} 16.6u {dvdd} 16.601u 0)
-Vchannel0 channel0 0 pwl(0 0 4u 0 4.001u {dvdd} 8.2u {dvdd} 8.201u 0
-+ 12.4u 0 12.401u {dvdd} 16.6u {dvdd} 16.601u 0)
+Vchannel1 channel1 0 pwl(0 0 4.1u 0 4.101u {dvdd} 8.3u {dvdd} 8.301u 0)
+Vchannel0 channel0 0 pwl(0 0 2u 0 2.001u {dvdd} 4.1u {dvdd} 4.101u 0
++ 6.2u 0 6.201u {dvdd} 8.3u {dvdd} 8.301u 0)
 
 * Run the select logic in Icarus and drive the select resistors
 Ainputs [clock reset_n enable channel1 channel0]
@@ -51,7 +53,7 @@ save v(outp) v(outn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)
 
 * Run tran alone, because ngspice 45 hung in the Icarus shim when an op
 * came before it.
-tran 5n 17u
+tran 5n 8.7u
 
 * Average the output at the end of each window
 let out = v(outp) - v(outn)
@@ -59,14 +61,14 @@ let in0 = v(s0p) - v(s0n)
 let in1 = v(s1p) - v(s1n)
 let in2 = v(s2p) - v(s2n)
 let in3 = v(s3p) - v(s3n)
-meas tran out0 avg out from=3.6u to=4u
-meas tran out1 avg out from=7.8u to=8.2u
-meas tran out2 avg out from=12u to=12.4u
-meas tran out3 avg out from=16.2u to=16.6u
-meas tran src0 avg in0 from=3.6u to=4u
-meas tran src1 avg in1 from=7.8u to=8.2u
-meas tran src2 avg in2 from=12u to=12.4u
-meas tran src3 avg in3 from=16.2u to=16.6u
+meas tran out0 avg out from=1.6u to=2u
+meas tran out1 avg out from=3.7u to=4.1u
+meas tran out2 avg out from=5.8u to=6.2u
+meas tran out3 avg out from=7.9u to=8.3u
+meas tran src0 avg in0 from=1.6u to=2u
+meas tran src1 avg in1 from=3.7u to=4.1u
+meas tran src2 avg in2 from=5.8u to=6.2u
+meas tran src3 avg in3 from=7.9u to=8.3u
 
 * Compare with -2 times the source, as a share of 2 V full scale
 let err0 = abs(out0 + 2*src0)/2*100
@@ -90,38 +92,38 @@ echo "route_error_ch3_pct = $&err3"
 echo "route_error_pct = $&worst"
 
 * Time each channel change at avdd/2 on the gates and dvdd/2 on the selects
-meas tran rail find v(avdd) at=3.9u
-meas tran logic_rail find v(dvdd) at=3.9u
+meas tran rail find v(avdd) at=1.9u
+meas tran logic_rail find v(dvdd) at=1.9u
 let half = rail/2
 let select_half = logic_rail/2
 
 * Change 1, channel 0 to 1
-meas tran select_off1 when v(sel0)=$&select_half fall=1 td=4u
-meas tran nmos_off1 when v(xdut.xopen.en0)=$&half fall=1 td=4u
-meas tran pmos_off1 when v(xdut.xopen.enb0)=$&half rise=1 td=4u
-meas tran nmos_on1 when v(xdut.xopen.en1)=$&half rise=1 td=4u
-meas tran pmos_on1 when v(xdut.xopen.enb1)=$&half fall=1 td=4u
+meas tran select_off1 when v(sel0)=$&select_half fall=1 td=2u
+meas tran nmos_off1 when v(xdut.xopen.en0)=$&half fall=1 td=2u
+meas tran pmos_off1 when v(xdut.xopen.enb0)=$&half rise=1 td=2u
+meas tran nmos_on1 when v(xdut.xopen.en1)=$&half rise=1 td=2u
+meas tran pmos_on1 when v(xdut.xopen.enb1)=$&half fall=1 td=2u
 
 * Change 2, channel 1 to 2
-meas tran select_off2 when v(sel1)=$&select_half fall=1 td=8.2u
-meas tran nmos_off2 when v(xdut.xopen.en1)=$&half fall=1 td=8.2u
-meas tran pmos_off2 when v(xdut.xopen.enb1)=$&half rise=1 td=8.2u
-meas tran nmos_on2 when v(xdut.xopen.en2)=$&half rise=1 td=8.2u
-meas tran pmos_on2 when v(xdut.xopen.enb2)=$&half fall=1 td=8.2u
+meas tran select_off2 when v(sel1)=$&select_half fall=1 td=4.1u
+meas tran nmos_off2 when v(xdut.xopen.en1)=$&half fall=1 td=4.1u
+meas tran pmos_off2 when v(xdut.xopen.enb1)=$&half rise=1 td=4.1u
+meas tran nmos_on2 when v(xdut.xopen.en2)=$&half rise=1 td=4.1u
+meas tran pmos_on2 when v(xdut.xopen.enb2)=$&half fall=1 td=4.1u
 
 * Change 3, channel 2 to 3
-meas tran select_off3 when v(sel2)=$&select_half fall=1 td=12.4u
-meas tran nmos_off3 when v(xdut.xopen.en2)=$&half fall=1 td=12.4u
-meas tran pmos_off3 when v(xdut.xopen.enb2)=$&half rise=1 td=12.4u
-meas tran nmos_on3 when v(xdut.xopen.en3)=$&half rise=1 td=12.4u
-meas tran pmos_on3 when v(xdut.xopen.enb3)=$&half fall=1 td=12.4u
+meas tran select_off3 when v(sel2)=$&select_half fall=1 td=6.2u
+meas tran nmos_off3 when v(xdut.xopen.en2)=$&half fall=1 td=6.2u
+meas tran pmos_off3 when v(xdut.xopen.enb2)=$&half rise=1 td=6.2u
+meas tran nmos_on3 when v(xdut.xopen.en3)=$&half rise=1 td=6.2u
+meas tran pmos_on3 when v(xdut.xopen.enb3)=$&half fall=1 td=6.2u
 
 * Change 4, channel 3 to 0
-meas tran select_off4 when v(sel3)=$&select_half fall=1 td=16.6u
-meas tran nmos_off4 when v(xdut.xopen.en3)=$&half fall=1 td=16.6u
-meas tran pmos_off4 when v(xdut.xopen.enb3)=$&half rise=1 td=16.6u
-meas tran nmos_on4 when v(xdut.xopen.en0)=$&half rise=1 td=16.6u
-meas tran pmos_on4 when v(xdut.xopen.enb0)=$&half fall=1 td=16.6u
+meas tran select_off4 when v(sel3)=$&select_half fall=1 td=8.3u
+meas tran nmos_off4 when v(xdut.xopen.en3)=$&half fall=1 td=8.3u
+meas tran pmos_off4 when v(xdut.xopen.enb3)=$&half rise=1 td=8.3u
+meas tran nmos_on4 when v(xdut.xopen.en0)=$&half rise=1 td=8.3u
+meas tran pmos_on4 when v(xdut.xopen.enb0)=$&half fall=1 td=8.3u
 
 * Gap from the old channel's last gate off to the new one's first gate on
 let off1 = max(nmos_off1, pmos_off1)

@@ -27,7 +27,9 @@ Vsel3 ssel3 0 0
 .control
 set num_threads=1
 save v(sel0) v(avdd) v(dvdd) v(xdut.xopen.en0) v(xdut.xopen.enb0)
-tran 0.2n 6u
+* A 1 ns step moved the flip time by 0.08 ns from a 0.2 ns step at ss_cold
+* and 3.0 V, 6.28 against 6.36 ns, at a quarter of the CPU time
+tran 1n 4.5u
 
 * Take the thresholds at half of each supply
 let dhalf = 0.5*v(dvdd)[0]

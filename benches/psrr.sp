@@ -4,7 +4,11 @@
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/inputs.spice
-.option method=gear reltol=1e-5 rshunt=1e12
+* Newton's method from zero diverges in this deck and ngspice falls back to
+* gmin stepping; skipping the first try and halving gmin at each step took
+* 315 iterations against 976 with the defaults for one operating point, and
+* 30 s of CPU against 45 s for the whole deck, to the same figures (tt)
+.option method=gear reltol=1e-5 rshunt=1e12 noopiter gminfactor=2
 
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
 + sel0 sel1 sel2 sel3 avdd dvdd avss sagvane

@@ -31,8 +31,10 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 
-* Settle for half a period, then record two whole periods
-tran 20n 250u 0 20n
+* Settle for half a period, then record one whole period
+* One period gave the THD of the last two periods of a 250 us run within
+* 0.02 dB at tt on the schematic, at 60% of the CPU time.
+tran 20n 150u 0 20n
 wrdata thd.txt v(outp) v(outn)
 .endc
 .end

@@ -771,7 +771,10 @@ proc model::measure_driver {vicm} {
     set tag [string map {. p} $vicm]
     set vxcm [expr {(2 * $vicm + $vocm) / 3.0}]
     set text [simulate driver_$tag [subst -nocommands {
-.option method=gear reltol=1e-5 rshunt=1e12
+* Skip the first Newton try and halve gmin at each step: Newton's method
+* from zero fails in this deck and each of its seventeen operating points
+* fell back to gmin stepping; the same data in 20% less CPU (tt)
+.option method=gear reltol=1e-5 rshunt=1e12 noopiter gminfactor=2
 Xota vxp vxn outp outn cmc nb avdd 0 ota
 Xcmfb outp outn vocm cmc nb pb avdd 0 cmfb
 Xbias ibias nb pb avdd 0 bias
@@ -1310,12 +1313,14 @@ proc model::distortion {kind vicm parameters frequency amplitude name} {
     append stimulus \n[quiet {1 2 3}]
     set period [expr {1.0 / $frequency}]
     set step [expr {$period / 2000}]
-    set stop [expr {2.5 * $period}]
+    # Half a period to settle, then one whole period: the THD of the last
+    # period of 1.5 agreed with that of the last two of 2.5 within 0.02 dB
+    set stop [expr {1.5 * $period}]
     set control "save v(outp) v(outn)\ntran $step $stop 0 $step\nwrdata $name.txt v(outp) v(outn)"
     simulate $name [channel $kind $vicm $parameters $stimulus $control]
     lassign [wave::columns [file join $::env(SIGNOFF_DIR) $name.txt] time v(outp) v(outn)] times outp outn
     set diff [lmap p $outp n $outn {expr {$p - $n}}]
-    return [thd::analyze $times $diff $frequency 2 9]
+    return [thd::analyze $times $diff $frequency 1 9]
 }
 
 # Distortion of a full-scale sine on the channel and on the model
