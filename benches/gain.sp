@@ -4,11 +4,10 @@
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/inputs.spice
-* Newton's method from zero diverges in this deck and ngspice falls back to
-* gmin stepping; skipping the first try and halving gmin at each step took
-* 2.3 s of CPU against 3.9 s with the defaults, to the same gain and offset
-* (ss_cold, vicm 2.15 V, one mismatch sample)
-.option method=gear reltol=1e-5 rshunt=1e12 noopiter gminfactor=2
+* ngspice's default gmin stepping stays: halving gmin at each step was
+* faster, but on mismatch sample 25 at ss_cold and vicm 2.15 V it failed,
+* and the operating point then came from ngspice's transient fallback
+.option method=gear reltol=1e-5 rshunt=1e12
 .param vicm=1.65
 
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n outp outn vocm ibias
