@@ -80,10 +80,15 @@ hold the same limits as in CI.
 Results
 -------
 
-Every row was met at every crossing, in the run of ``make crossings`` on
-2026-12-25 with the 80 uA output sinks (240 s on eight cores, 31 min of CPU
-time, ``SIGNOFF PASS``). The table gives the worst figure at each crossing
-over the row's vicm values.
+Every row was met at every crossing, in the run of ``make crossings`` at
+commit dd87ea2 on 2026-12-25 with the 80 uA output sinks (240 s on eight
+cores, 31 min of CPU time, ``SIGNOFF PASS``). The table gives the worst
+figure at each crossing over the row's vicm values. That run used the
+testbenches as they stood then: the channel walk held each channel for
+4.2 us, ``thd`` analysed two periods of a 250 us run, and ``lshift`` took a
+0.2 ns step. They were shortened afterwards to keep CI within its CPU
+budget (Design notes, "CI over its CPU budget"), and the crossings
+were not run again with the shorter testbenches.
 
 .. list-table::
    :header-rows: 1

@@ -100,10 +100,16 @@ wcs, dvdd 1.08 V) and ff_hot (ff, 3.6 V, 125 C, passives at bcs, dvdd
 Every row
 ---------
 
-Each row below is held by ``signoff run`` in CI. The figures are from the
-CI run of 2026-12-25 at commit d94d473 on a clean clone (``.ci/run``,
-28 min 33 s on 8 cores). The worst figure over the row's corners and vicm
-values is given.
+Each row below is held by ``signoff run`` in CI. The channel's figures are
+from ``signoff run signoff/sagvane.toml`` at commit cff499f on 2026-12-25
+(12 min 1 s on 8 cores, 69 min of CPU time, SIGNOFF PASS). The gain
+testbench went back to ngspice's default operating-point steps after that
+run (commit e42f9b8), and ``signoff sim signoff/sagvane.toml gain --corner
+tt,ss_cold,ff_hot`` then gave the same ``gain_error`` figures. The OTA,
+CMFB, rnet and headroom figures are from ``signoff run`` of their own
+configurations on 2026-12-25, on the tree of commit dd87ea2; their blocks
+and testbenches have not changed since. The worst figure over the row's
+corners, vicm values and supplies is given.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +122,22 @@ values is given.
      - Mark
    * - Route error of the selected channel, tt (``main_tt``)
      - at most 1%
-     - 0.0038%
+     - 0.00036%
      - tt
      - core extracted
    * - Route error of the selected channel (``main``)
      - at most 1%
-     - 0.021%
+     - 0.015%
      - ff_hot
      - core extracted
    * - 0.1% settling of a 2 V differential step (``settle``)
      - at most 1000 ns
-     - 277 ns
-     - ff_hot, vicm 2.15 V
+     - 225 ns
+     - ss_cold, vicm 2.15 V
      - core extracted
    * - Gain error, mean and 3 sigma of 30 samples (``gain_error``)
      - within 1%
-     - -0.27 to 0.27%
+     - -0.25 to 0.28%
      - ff_hot and ss_cold
      - core extracted
    * - THD, 2 Vpp differential at 10 kHz (``thd``)
@@ -141,12 +147,12 @@ values is given.
      - core extracted
    * - Rejection of a 100 kHz tone on avdd, dvdd or avss, 30 samples (``supply_rejection``)
      - at least 50 dB
-     - 58.1 dB
+     - 58.2 dB
      - tt
      - core extracted
    * - Same, nominal devices, zero and full-scale input of both signs (``supply_rejection_corners``)
      - at least 50 dB
-     - 58.5 dB
+     - 59.1 dB
      - ss_cold
      - core extracted
    * - Leakage into an off-channel pin (``off_leakage``)
@@ -156,17 +162,17 @@ values is given.
      - core extracted
    * - Differential phase margin (``dm_phase_margin``)
      - at least 55 deg
-     - 62.3 deg
+     - 65.8 deg
      - ff_hot, vicm 2.15 V
      - core extracted
    * - Common-mode phase margin (``cm_phase_margin``)
      - at least 50 deg
-     - 65.5 deg
+     - 67.3 deg
      - ff_hot, vicm 2.15 V
      - core extracted
    * - Supply current (``supply_current``)
      - at most 0.6 mA
-     - 0.285 mA
+     - 0.324 mA
      - tt
      - core extracted
    * - Off-channel isolation at 1 MHz, stretch, estimate (``isolation``)
@@ -181,15 +187,15 @@ values is given.
      - core extracted
    * - Model against the extracted channel, 0.1% settling time (``model_settle``)
      - within 10%
-     - 13.4%, open
-     - ff_hot, vicm 2.15 V
+     - 5.07%
+     - ss_cold, vicm 1.15 V
      - model and core extracted
-   * - Select logic testbench and reset test (``logic_bench``)
+   * - Select logic testbench and reset test, RTL and routed netlist (``logic_bench``)
      - 0 failures
      - 0
      - Icarus
      - logic
-   * - Routing and DRC violations of the select logic (``flow_violations``)
+   * - Routing, DRC and LVS violations of the select logic (``flow_violations``)
      - 0
      - 0
      - routed layout
@@ -206,22 +212,22 @@ values is given.
      - logic
    * - f_cm over f_dm (``cm_dm_ratio``)
      - 0.8 to 1.25
-     - 0.83 to 1.18
+     - 0.81 to 1.16
      - ss_cold, ff_hot
      - core extracted
    * - Idle differential phase margin (``idle_dm_phase_margin``)
      - at least 55 deg
-     - 63.7 deg
+     - 66.8 deg
      - ff_hot
      - core extracted
    * - Idle common-mode phase margin (``idle_cm_phase_margin``)
      - at least 50 deg
-     - 66.5 deg
+     - 68.0 deg
      - ff_hot
      - core extracted
    * - Start-up with every channel off, bias current late (``idle_startup``)
      - at most 20 us
-     - 6.1 us
+     - 6.2 us
      - ss_cold
      - core extracted
    * - Channels on at once in four power-up orders (``channels_on``)
@@ -236,7 +242,7 @@ values is given.
      - core extracted
    * - Level shifter flip, dvdd 1.08 V, avdd 3.0 and 3.6 V (``lshift_flip``)
      - at most 200 ns
-     - 11.3 ns
+     - 11.2 ns
      - ss_cold, avdd 3.6 V
      - core extracted
    * - Largest CMFB share steered at 0.5 V, channel (``cmfb_steer_max``)
@@ -249,40 +255,65 @@ values is given.
      - 33.3%
      - ss_cold
      - extracted
-   * - Break-before-make gap in the channel walk (``break_before_make``)
+   * - Break-before-make gap in the channel walk, avdd 3.0 and 3.6 V (``break_before_make``)
      - at least 10 ns
-     - 19.0 ns
-     - ff_hot
+     - 17.7 ns
+     - ss_cold, avdd 3.6 V
      - core extracted, logic in d_cosim
    * - Model THD against the channel, 100 kHz, full scale, vicm 2.15 V (``model_thd_agreement``)
      - within 3 dB
-     - 0.88 dB
-     - tt
+     - 1.39 dB
+     - ff_hot
      - model and core extracted
-   * - Model crosstalk against the channel, 1 MHz (``model_crosstalk_agreement``)
+   * - Model crosstalk against the channel, 1 MHz, estimate (``model_crosstalk_agreement``)
      - within 3 dB
      - 0.001 dB
      - tt
      - model and core extracted
    * - Model closed-loop gain against -2 (``model_gain_error``)
      - within 1%
-     - 0.087%
+     - 0.076%
      - ss_cold
      - model
+   * - Model closed-loop gain against the channel's (``model_gain_agreement``)
+     - within 0.1%
+     - 0.0015%
+     - ss_cold
+     - model and core extracted
    * - Model differential phase margin (``model_phase_margin``)
      - at least 55 deg
-     - 62.7 deg
+     - 66.0 deg
      - ff_hot
      - model
+   * - Model differential phase margin against the channel's (``model_phase_margin_agreement``)
+     - within 3 deg
+     - 0.32 deg
+     - ss_cold
+     - model and core extracted
+   * - Largest residual of the model's switch fit (``model_switch_residual``)
+     - at most 0.1 Ohm
+     - 0.056 Ohm
+     - ss_cold, vicm 1.15 V
+     - model, switch schematic
    * - OTA open-loop DC gain, loaded as in the channel (``ota_gain``)
      - at least 66 dB
-     - 72.6 dB
+     - 73.8 dB
      - ff_hot, input common mode 1.98 V
      - extracted
    * - OTA open-loop unity-gain frequency (``ota_unity``)
      - 12 to 18.75 MHz
-     - 12.1 to 14.3 MHz
-     - 12.1 MHz at ff_hot
+     - 12.6 to 15.0 MHz
+     - 12.6 MHz at ff_hot
+     - extracted
+   * - OTA centroid offset of its matched groups (``ota_centroid``)
+     - at most 0.1 um
+     - 0.000 um
+     - drawn layout
+     - extracted
+   * - OTA p-to-n coupling imbalance (``ota_coupling``)
+     - at most 20%
+     - 1.6%
+     - drawn layout
      - extracted
    * - CMFB largest steered share, with two cold crossings (``cmfb_steer_max``)
      - at most 50%
@@ -294,15 +325,35 @@ values is given.
      - 33.3%
      - ss_cold
      - extracted
+   * - CMFB centroid offset of its matched groups (``cmfb_centroid``)
+     - at most 0.1 um
+     - 0.000 um
+     - drawn layout
+     - extracted
+   * - CMFB p-to-n coupling imbalance (``cmfb_coupling``)
+     - at most 20%
+     - 14.3%
+     - drawn layout
+     - extracted
    * - rnet gain error with an ideal amplifier, 3 sigma of 30 samples (``ratio_mismatch``)
      - within 0.2%
-     - -0.15 to 0.12%
+     - -0.14 to 0.13%
      - tt
      - extracted
    * - rnet gain error with an ideal amplifier, nominal (``ratio_corners``)
      - within 0.2%
-     - -0.024%
+     - -0.013%
      - ff_hot
+     - extracted
+   * - rnet centroid offset of its matched groups (``rnet_centroid``)
+     - at most 0.1 um
+     - 0.000 um
+     - drawn layout
+     - extracted
+   * - rnet p-to-n coupling imbalance (``rnet_coupling``)
+     - at most 20%
+     - 0.0%
+     - drawn layout
      - extracted
    * - Least vds above vdsat in the OTA, CMFB and bias (``headroom``)
      - at least 100 mV
@@ -310,18 +361,19 @@ values is given.
      - ss_cold
      - schematic
 
-Every row is met but ``model_settle``, which stands open in
-``signoff/pending`` (see The model, below). The isolation figure is an
-estimate, because the mux is not drawn yet and each side of every switch
-carries an estimated 7.2 fF across it, the metal1 coupling of its drain and
-source strips. The crossing corners that CI does not run are recorded in
+Every row is met. ``signoff/pending`` lists only the eight-channel variant,
+which is not built yet. The isolation and crosstalk figures are estimates,
+because the mux is not drawn yet and each side of every switch carries an
+estimated 7.2 fF across it, the metal1 coupling of its drain and source
+strips. The crossing corners that CI does not run are recorded in
 ``doc/crossings.rst``, every row met there.
 
 Figures by corner
 -----------------
 
-These figures are from the same CI run. Where a row runs at two or three
-vicm values, the worst is given, or the range where the row has two bounds.
+These figures are from the same run at commit cff499f. Where a row runs at
+two or three vicm values, the worst is given, or the range where the row has
+two bounds.
 
 .. list-table::
    :header-rows: 1
@@ -333,54 +385,54 @@ vicm values, the worst is given, or the range where the row has two bounds.
      - ff_hot
    * - Route error of the selected channel, share of 2 V
      - at most 1%
-     - 0.0038%
-     - 0.017%
-     - 0.021%
+     - 0.00036%
+     - 0.014%
+     - 0.015%
    * - 0.1% settling of a 2 V differential step
      - at most 1000 ns
-     - 261 ns
-     - 233 ns
-     - 277 ns
+     - 222 ns
+     - 225 ns
+     - 222 ns
    * - Gain error, mean plus and minus 3 sigma of 30 mismatch samples
      - within 1%
-     - -0.24 to 0.24%
-     - -0.21 to 0.27%
-     - -0.27 to 0.17%
+     - -0.23 to 0.25%
+     - -0.20 to 0.28%
+     - -0.25 to 0.19%
    * - THD, 2 Vpp differential output at 10 kHz
      - at most -66 dB
      - -88.3 dB
      - -92.6 dB
-     - -97.2 dB
+     - -97.1 dB
    * - Differential phase margin
      - at least 55 deg
-     - 63.3 deg
-     - 64.8 deg
-     - 62.3 deg
+     - 66.8 deg
+     - 68.3 deg
+     - 65.8 deg
    * - Common-mode phase margin
      - at least 50 deg
-     - 73.5 deg
-     - 79.0 deg
-     - 65.5 deg
+     - 75.0 deg
+     - 80.2 deg
+     - 67.3 deg
    * - Start-up from the start of a 5 us supply ramp
      - at most 20 us
      - 13.5 us
-     - 9.5 us
+     - 9.4 us
      - 10.1 us
    * - Off-channel isolation at 1 MHz, estimate (stretch)
      - at most -70 dB
      - -85.1 dB
      - -84.1 dB
      - -85.7 dB
-   * - Break-before-make gap between two channels
+   * - Break-before-make gap between two channels, worst of avdd 3.0 and 3.6 V
      - at least 10 ns
-     - 19.6 ns
-     - 20.9 ns
-     - 19.0 ns
+     - 19.5 ns
+     - 17.7 ns
+     - 18.8 ns
    * - Model 0.1% settling against the channel's
      - within 10%
-     - 9.0%
-     - 4.3%
-     - 13.4%, open
+     - 1.7%
+     - 5.1%
+     - 1.1%
 
 The model
 ---------
@@ -419,8 +471,9 @@ Most of the overshoot is therefore on the falling output, and it is largest
 at vicm 2.15 V, where rf brings the most current into the outputs. The
 earlier model, which drove both outputs from one differential stage, had no
 such limit, and settled up to 13.4% sooner than the core-extracted channel
-at ff_hot in the CI run above. The per-side output stages are what bring
-the model within 2% (table below).
+with 60 uA sinks at ff_hot (CI run of commit d94d473). The per-side output
+stages bring the model within 5.1% of the core-extracted channel at every
+corner (table below).
 
 The ``model`` testbench fits every parameter at each corner and at vicm
 1.15 and 2.15 V from block simulations of the same netlists that the
@@ -470,14 +523,12 @@ Every row runs at every corner except the crosstalk row. That row is an
 estimate until the mux is drawn, because the channel and the model both
 carry the one estimated 7.2 fF across each open switch.
 
-The figures below are from ``signoff sim signoff/sagvane.toml model --corner
-CORNER --schematic`` on 2026-12-25, with 80 uA in each output sink. They
-are model against schematic, since every block there, the OTA included, is
-simulated from its schematic. The core-extracted comparison of the present
-model has not been run yet. Its CI figures will replace the model rows of
-the CI run above, which ran the earlier model against the core-extracted
-channel with 60 uA sinks and had no ``model_gain_agreement``,
-``model_phase_margin_agreement`` or ``model_switch_residual`` row.
+The fitted parameters below are from ``signoff sim signoff/sagvane.toml
+model --corner tt --schematic`` on 2026-12-25, with 80 uA in each output
+sink, the model fitted from every block's schematic. The comparison that
+follows is from the run at commit cff499f above, in which the model is
+fitted at each corner from the extracted OTA, CMFB and rnet and the
+schematic switch, and compared with the core-extracted channel.
 
 .. list-table:: Fitted parameters at tt, vicm 1.15 V (model, fitted on the schematic)
    :header-rows: 1
@@ -507,7 +558,7 @@ channel with 60 uA sinks and had no ``model_gain_agreement``,
    * - Common-mode transconductance (closed common-mode corner)
      - 45.9 uS (6.8 MHz)
 
-.. list-table:: Model against the schematic channel
+.. list-table:: Model against the core-extracted channel (run at commit cff499f)
    :header-rows: 1
 
    * - Figure
@@ -515,53 +566,57 @@ channel with 60 uA sinks and had no ``model_gain_agreement``,
      - ss_cold
      - ff_hot
    * - 0.1% settling, channel and model, vicm 1.15 V
-     - 190.1 and 188.2 ns
-     - 217.1 and 212.9 ns
-     - 208.7 and 211.5 ns
+     - 219.8 and 223.6 ns
+     - 216.0 and 226.9 ns
+     - 221.8 and 224.1 ns
    * - 0.1% settling, channel and model, vicm 2.15 V
-     - 210.0 and 213.5 ns
-     - 201.8 and 198.8 ns
-     - 219.6 and 221.0 ns
+     - 221.6 and 224.1 ns
+     - 225.0 and 230.1 ns
+     - 222.1 and 224.2 ns
    * - Settling difference, worst (row within 10%)
-     - 1.66%
-     - 1.92%
-     - 1.34%
+     - 1.69%
+     - 5.07%
+     - 1.05%
    * - THD at 100 kHz, full scale, vicm 2.15 V, channel and model
      - -88.0 and -88.1 dB
      - -92.9 and -93.1 dB
-     - -112.8 and -111.1 dB
+     - -112.7 and -111.3 dB
    * - Differential phase margin, worst vicm, channel and model
-     - 70.2 and 70.3 deg
-     - 72.0 and 72.3 deg
-     - 68.7 and 68.9 deg
+     - 66.8 and 67.1 deg
+     - 68.3 and 68.6 deg
+     - 65.8 and 66.0 deg
    * - Phase margin difference, worst vicm (row within 3 deg)
+     - 0.27 deg
+     - 0.32 deg
      - 0.19 deg
-     - 0.22 deg
-     - 0.14 deg
    * - Gain difference, worst vicm (row within 0.1%)
      - 0.0010%
      - 0.0015%
      - 0.0012%
    * - Model gain error against -2, worst vicm (row within 1%)
-     - 0.046%
-     - 0.077%
-     - 0.028%
+     - 0.045%
+     - 0.076%
+     - 0.029%
    * - Switch fit residual, worst vicm (row at most 0.1 Ohm)
      - 0.016 Ohm
      - 0.056 Ohm
      - 0.011 Ohm
    * - Output from a 1 MHz tone on channel 1, channel and model (estimate)
-     - -85.01 and -85.01 dB
-     - -84.31 and -84.30 dB
-     - -85.78 and -85.78 dB
+     - -84.98 and -84.98 dB
+     - -84.28 and -84.28 dB
+     - -85.75 and -85.76 dB
 
-On the schematic the model settles within 2% of the channel, follows its
-loop within 0.3 degree and its gain within 0.002%, at every corner. Its THD
-at 100 kHz agrees within 0.2 dB at tt and ss_cold, and reads 1.7 dB high at
-ff_hot, where the switch path is almost flat over the swing and the THD is
-about 20 dB lower than at the other corners. The model reads low at tt and
+With the core extracted the model settles within 5.1% of the channel at
+every corner: at ss_cold and vicm 1.15 V it settles 11 ns after the
+channel, and within 1.7% elsewhere. It follows the channel's loop within
+0.33 degree and its gain within 0.002% at every corner. Its THD at 100 kHz
+agrees within 0.2 dB at tt and ss_cold, and reads 1.4 dB high at ff_hot,
+where the switch path is almost flat over the swing and the THD is about
+20 dB lower than at the other corners. The model reads low at tt and
 ss_cold and high at ff_hot, so take its sweeps as estimates within the 3 dB
-that the row allows.
+that the row allows. On the schematic (``signoff sim`` with
+``--schematic``, 2026-12-25) it settled within 2% at every corner and its
+THD read 1.7 dB high at ff_hot.
 
 Second load
 ~~~~~~~~~~~
@@ -602,7 +657,11 @@ schematic blocks as above. ``make sweeps`` runs the same testbench on the
 core-extracted blocks. THD is of the differential output, full scale
 (2 Vpp differential) and half scale, at vicm 2.15 V, where the switch sets
 it. Crosstalk is the differential output for a 1 V differential tone on
-channel 1 with channel 0 selected, at vicm 1.65 V.
+channel 1 with channel 0 selected, at vicm 1.65 V. These sweeps analysed
+the last two periods of 2.5. The model testbench now analyses the last
+period of 1.5 (Design notes, "CI over its CPU budget"); at 100 kHz and tt
+the two gave the same THD within 0.02 dB on the channel and on the model.
+The sweeps were not run again.
 
 .. list-table::
    :header-rows: 1

@@ -484,3 +484,54 @@ Crossing run without the compiled select logic
    logic, so on a fresh build every run of the ``main`` testbench failed
    with no ``build/logic/select.vvp`` for its d_cosim. The target now
    builds the logic first.
+
+CI over its CPU budget
+   The clean-clone CI run of commit dd87ea2 took 114.1 CPU minutes (user
+   plus sys), against the 100 that a 2-core machine allows, and a
+   ``signoff run signoff/sagvane.toml`` of the same tree took 98.8. Its
+   largest parts were ``psrr`` (33 runs of 27 operating points and AC
+   solutions each), ``channel`` (9 runs of a 17 us walk), ``gain``
+   (180 runs), ``thd`` (9 runs of 250 us) and the ``model`` testbench, run
+   at three corners and again at three for its planted fault. These were
+   shortened, with no row, corner, sample, supply or vicm value taken out:
+
+   * Newton's method from zero fails in the ``psrr`` and ``gain`` decks
+     (in ``psrr`` every node reads NaN after the first iterations) and in
+     the model's open-loop driver deck, so ngspice falls back to gmin
+     stepping for every operating point, 950 to 980 iterations each. In ``psrr`` and in the
+     driver deck, ``noopiter gminfactor=2`` (skip the first try, halve gmin
+     at each step) took 315 iterations for one operating point to the same
+     solution. The whole ``psrr`` deck at tt gave the same seven figures in
+     30 s of CPU instead of 45 s, and the driver deck the same data (within
+     7e-8 relative) in 18.6 and 21.7 s instead of 23.5 and 25.5 s.
+   * The same options failed in ``gain``: on mismatch sample 25 at ss_cold
+     and vicm 2.15 V, gmin stepping by halves and source stepping both
+     failed, and ngspice took the operating point from its transient
+     fallback, which signoff reports as possibly unsettled. With the
+     default steps that sample converges by gmin stepping. ``gain`` keeps
+     the defaults, at about 1.6 s more CPU a run (3.9 s against 2.3 s on
+     sample 17).
+   * The channel walk held each channel for 4.2 us, seventeen times the
+     settling time. It now holds each for 2.1 us and averages the last
+     0.4 us of each window, in an 8.7 us transient instead of 17 us. In the
+     run of commit cff499f against that of dd87ea2, the largest route error
+     is 0.042% against 0.041% (ff_hot, avdd 3.0 V), and the smallest gap at
+     each corner and supply moved by 0.02 to 0.41 ns, the worst 17.7 ns
+     against 17.3 ns (ss_cold, avdd 3.6 V).
+   * ``thd`` settled for half a period and analysed the last two periods
+     of a 250 us run. It now analyses one period of a 150 us run, and the
+     model testbench one period of 1.5 instead of two of 2.5. On the same
+     records at tt the THD moved by at most 0.02 dB, on the channel at each
+     vicm and on the model at 100 kHz.
+   * ``lshift`` ran a 6 us transient with a 0.2 ns step for flip times of
+     a few ns. A 1 ns step to 4.5 us gave 6.28 ns against 6.36 ns at
+     ss_cold and 3.0 V, at a quarter of the CPU time.
+
+   ``signoff run signoff/sagvane.toml`` at commit cff499f took 69.2 CPU
+   minutes (721 s on 8 cores), every row met. Making Newton's method
+   converge from zero would cut far more, since the operating points
+   dominate ``psrr`` and ``gain``. That was tried and not reached: alone,
+   the monitor's stack of four 30 um PMOS and the bias cell already fail
+   from zero; a node set on ibias, ngspice's node damping, KLU (7% faster
+   per ``psrr`` run) and other gmin factors (1.5 to 10, all slower) did
+   not get it there.

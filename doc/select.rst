@@ -73,8 +73,9 @@ falling through dvdd/2 to its last gate off (``turn_off_ns``). The OTA, CMFB
 and rnet are extracted, and the other blocks are simulated from their
 schematics.
 
-The figures below are from ``signoff sim signoff/sagvane.toml channel
---corner CORNER``, one run at each corner.
+The figures below are from ``signoff run signoff/sagvane.toml`` at commit
+cff499f on 2026-12-25, which runs the testbench at each corner's own supply
+and again at avdd 3.0 and 3.6 V. Each gives the worst of the corner's runs.
 
 .. list-table::
    :header-rows: 1
@@ -86,17 +87,21 @@ The figures below are from ``signoff sim signoff/sagvane.toml channel
      - ff_hot
    * - Break-before-make gap
      - at least 10 ns
-     - 19.6 ns
-     - 20.9 ns
-     - 19.0 ns
+     - 19.5 ns (3.0 V)
+     - 17.7 ns (3.6 V)
+     - 18.8 ns (3.0 V)
    * - Turn-off from the select pin
      -
-     - 2.8 ns
-     - 4.8 ns
-     - 2.6 ns
+     - 2.9 ns (3.6 V)
+     - 11.3 ns (3.6 V)
+     - 2.7 ns (3.0 V)
+
+At ss_cold with avdd 3.6 V and dvdd 1.08 V the level shifter turns off
+slowest, 11.3 ns against 4.8 ns at 3.0 V, which takes the gap from 21.1 ns
+down to 17.7 ns.
 
 The limit is the project's row ``break_before_make``, which holds the gap at
-every corner.
+every corner, at avdd 3.0 and 3.6 V.
 
 Verification
 ------------

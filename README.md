@@ -26,9 +26,15 @@ simulations, runs the sweeps that are too long for the transistors.
 
 ## Results
 
-Every figure below is from `signoff run` in the `.ci/run` of commit
-d94d473 on a clean clone, on 2026-12-25 (28 min 33 s on 8 cores). The worst
-value over the corners tt, ss_cold and ff_hot is given, at the vicm values
+The channel's figures below are from `signoff run signoff/sagvane.toml` at
+commit cff499f on 2026-12-25 (12 min 1 s on 8 cores, 69 min of CPU time,
+`SIGNOFF PASS`). The gain testbench was changed after that run, back to
+ngspice's default operating-point steps; `signoff sim signoff/sagvane.toml
+gain --corner tt,ss_cold,ff_hot` at commit e42f9b8 gave the same gain error
+row. The OTA, CMFB, rnet and headroom figures are from `signoff run` of
+their own configurations on 2026-12-25, on the tree of commit dd87ea2;
+their blocks and testbenches have not changed since. The worst value over
+the corners tt, ss_cold and ff_hot is given, at the vicm values and supplies
 that the row names. Each figure is marked by what was simulated: "core
 extracted" is the channel with the OTA, CMFB and rnet from their extracted
 netlists and the other blocks from their schematics, "extracted" a drawn
@@ -39,36 +45,43 @@ gives every row, the figures by corner and the curves.
 
 | Row | Limit | Worst | Mark | Where |
 | --- | --- | --- | --- | --- |
-| Channel route error, tt (main_tt) | at most 1% | 0.0038% | core extracted | tt |
-| Channel route error (main) | at most 1% | 0.021% | core extracted | ff_hot |
-| 0.1% settling of a 2 V step | at most 1000 ns | 277 ns | core extracted | ff_hot, vicm 2.15 V |
-| Gain error, mean and 3 sigma of 30 samples | within 1% | -0.27 to 0.27% | core extracted | ff_hot and ss_cold |
+| Channel route error, tt (main_tt) | at most 1% | 0.00036% | core extracted | tt |
+| Channel route error (main) | at most 1% | 0.015% | core extracted | ff_hot |
+| 0.1% settling of a 2 V step | at most 1000 ns | 225 ns | core extracted | ss_cold, vicm 2.15 V |
+| Gain error, mean and 3 sigma of 30 samples | within 1% | -0.25 to 0.28% | core extracted | ff_hot and ss_cold |
 | THD, 2 Vpp differential at 10 kHz | at most -66 dB | -88.3 dB | core extracted | tt, vicm 2.15 V |
-| Rejection of a 100 kHz tone on avdd, dvdd or avss, 30 samples | at least 50 dB | 58.1 dB | core extracted | tt |
+| Rejection of a 100 kHz tone on avdd, dvdd or avss, 30 samples | at least 50 dB | 58.2 dB | core extracted | tt |
 | Off-channel pin leakage | at most 5 nA | 1.87 nA | core extracted | ff_hot |
-| Differential phase margin | at least 55 deg | 62.3 deg | core extracted | ff_hot, vicm 2.15 V |
-| Common-mode phase margin | at least 50 deg | 65.5 deg | core extracted | ff_hot, vicm 2.15 V |
-| Supply current | at most 0.6 mA | 0.285 mA | core extracted | tt |
+| Differential phase margin | at least 55 deg | 65.8 deg | core extracted | ff_hot, vicm 2.15 V |
+| Common-mode phase margin | at least 50 deg | 67.3 deg | core extracted | ff_hot, vicm 2.15 V |
+| Supply current | at most 0.6 mA | 0.324 mA | core extracted | tt |
 | Start-up after a 5 us supply ramp | at most 20 us | 13.5 us | core extracted | tt |
 | Off-channel isolation at 1 MHz (stretch, estimate) | at most -70 dB | -84.1 dB | core extracted | ss_cold |
-| Model 0.1% settling against the channel's (open) | within 10% | 13.4% | model, core extracted | ff_hot, vicm 2.15 V |
-| Model THD against the channel, 100 kHz, vicm 2.15 V | within 3 dB | 0.88 dB | model, core extracted | tt |
-| Model crosstalk against the channel, 1 MHz | within 3 dB | 0.001 dB | model, core extracted | tt |
-| Select logic testbench and reset test | 0 failures | 0 | logic | Icarus |
-| Select logic violations after the flow | 0 | 0 | logic | routed layout |
+| Model 0.1% settling against the channel's | within 10% | 5.07% | model, core extracted | ss_cold, vicm 1.15 V |
+| Model THD against the channel, 100 kHz, vicm 2.15 V | within 3 dB | 1.39 dB | model, core extracted | ff_hot |
+| Model gain against the channel's | within 0.1% | 0.0015% | model, core extracted | ss_cold |
+| Model differential phase margin against the channel's | within 3 deg | 0.32 deg | model, core extracted | ss_cold |
+| Model switch fit residual | at most 0.1 Ohm | 0.056 Ohm | model, switch schematic | ss_cold, vicm 1.15 V |
+| Model crosstalk against the channel, 1 MHz (estimate) | within 3 dB | 0.001 dB | model, core extracted | tt |
+| Select logic testbench and reset test, RTL and routed netlist | 0 failures | 0 | logic | Icarus |
+| Select logic violations after the flow, with the kit's LVS and DRC | 0 | 0 | logic | routed layout |
 | Select logic setup and hold slack, 5% derate | at least 0 ns | 9.16 ns, 0.125 ns | logic | slow and fast corners |
-| Break-before-make gap in the channel walk | at least 10 ns | 19.0 ns | core extracted, logic in d_cosim | ff_hot |
-| OTA open-loop gain | at least 66 dB | 72.6 dB | extracted | ff_hot, input common mode 1.98 V |
+| Break-before-make gap in the channel walk, avdd 3.0 and 3.6 V | at least 10 ns | 17.7 ns | core extracted, logic in d_cosim | ss_cold, avdd 3.6 V |
+| OTA open-loop gain | at least 66 dB | 73.8 dB | extracted | ff_hot |
 | CMFB steered share at 0.5 V, also at two cold crossings | at most 50% | 40.0% | extracted | ff, -40 C, 3.6 V, bcs passives |
-| rnet gain error, 3 sigma of 30 samples, ideal amplifier | within 0.2% | -0.15 to 0.12% | extracted | tt |
+| rnet gain error, 3 sigma of 30 samples, ideal amplifier | within 0.2% | -0.14 to 0.13% | extracted | tt |
+| Largest centroid offset of a matched group (OTA, CMFB, rnet) | at most 0.1 um | 0.000 um | extracted | drawn layout |
+| Largest p-to-n coupling mismatch (OTA, CMFB, rnet) | within 20% | 14.3% | extracted | CMFB |
 | Least headroom in the OTA, CMFB and bias | at least 100 mV | 124 mV | schematic | ss_cold |
 
-Every row is met except the model's settling row, which is 13.4% at
-ff_hot with vicm 2.15 V after three recorded attempts and stands open in
-`signoff/pending` with the eight-channel variant, which is not started. The
-isolation figure is an estimate, because the mux is not drawn yet and its
-switch coupling is an estimated wire load. The crossing corners that CI
-does not run are recorded in `doc/crossings.rst`, all met.
+Every row of the four-channel channel is met. `signoff/pending` holds only
+the eight-channel variant, which is not built yet. The isolation and
+crosstalk figures are estimates, because the mux is not drawn yet and its
+switch coupling is an estimated wire load. The supply current rose from
+0.285 mA to 0.324 mA with the 80 uA output sinks that the settling needed
+(Design notes, "Falling output starved at the end of a full-scale step").
+The crossing corners that CI does not run are recorded in
+`doc/crossings.rst`, all met.
 
 ## Pins
 
@@ -107,9 +120,9 @@ the project's sign-off tool, which is installed on the team's machines.
 calls `make check`.
 
 `signoff` judges the design, and only a run whose last line reads
-`SIGNOFF PASS` is signed off. The channel's run ends in `SIGNOFF OPEN`,
-because the rows and parts listed in `signoff/pending` are open. The OTA,
-CMFB, rnet and headroom configurations end in `SIGNOFF PASS`. While you
+`SIGNOFF PASS` is signed off. The channel's run and the OTA, CMFB, rnet
+and headroom configurations end in `SIGNOFF PASS`; `signoff/pending` lists
+what is not built yet, the eight-channel variant. While you
 design, `signoff sim signoff/sagvane.toml BENCH --corner tt` runs one
 testbench at one corner.
 
