@@ -24,8 +24,9 @@ Vs3n s3n 0 {vicm+0.225}
 * The first rising clock edge is at 10 ns. Reset is released and every
 * channel change is requested half a period away from a rising edge.
 * Channels 0 to 3 are asked for in turn, 2.1 us each, then channel 0 again.
-* A window is eight times the 250 ns settling limit, and the figures are
-* averages over its last 0.4 us.
+* A window is twice the 1 us settling limit and over eight times the
+* channel's settling time (at most 225 ns), and the figures are averages
+* over its last 0.4 us.
 Vclock clock 0 pulse(0 {dvdd} 9.5n 1n 1n 9n 20n)
 Vreset reset_n 0 pwl(0 0 100n 0 101n {dvdd})
 Venable enable 0 pwl(0 0 60n 0 61n {dvdd})

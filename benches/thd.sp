@@ -33,7 +33,7 @@ save v(outp) v(outn)
 
 * Settle for half a period, then record one whole period
 * One period gave the THD of the last two periods of a 250 us run within
-* 0.02 dB at tt on the schematic, at 60% of the CPU time.
+* 0.02 dB at tt on the schematic, in 60% of the simulated time.
 tran 20n 150u 0 20n
 wrdata thd.txt v(outp) v(outn)
 .endc

@@ -498,10 +498,10 @@ CI over its CPU budget
    * Newton's method from zero fails in the ``psrr`` and ``gain`` decks
      (in ``psrr`` every node reads NaN after the first iterations) and in
      the model's open-loop driver deck, so ngspice falls back to gmin
-     stepping for every operating point, 950 to 980 iterations each. In ``psrr`` and in the
-     driver deck, ``noopiter gminfactor=2`` (skip the first try, halve gmin
-     at each step) took 315 iterations for one operating point to the same
-     solution. The whole ``psrr`` deck at tt gave the same seven figures in
+     stepping for every operating point, 950 to 980 iterations each. In
+     ``psrr`` and in the driver deck, ``noopiter gminfactor=2`` (skip the
+     first try, halve gmin at each step) took 315 iterations for one
+     operating point to the same solution. The whole ``psrr`` deck at tt gave the same seven figures in
      30 s of CPU instead of 45 s, and the driver deck the same data (within
      7e-8 relative) in 18.6 and 21.7 s instead of 23.5 and 25.5 s.
    * The same options failed in ``gain``: on mismatch sample 25 at ss_cold

@@ -1313,14 +1313,16 @@ proc model::distortion {kind vicm parameters frequency amplitude name} {
     append stimulus \n[quiet {1 2 3}]
     set period [expr {1.0 / $frequency}]
     set step [expr {$period / 2000}]
-    # Half a period to settle, then one whole period: the THD of the last
-    # period of 1.5 agreed with that of the last two of 2.5 within 0.02 dB
-    set stop [expr {1.5 * $period}]
+    # Half a period to settle, then the analysed periods: the THD of the
+    # last period of 1.5 agreed with that of the last two of 2.5 within
+    # 0.02 dB
+    set periods 1
+    set stop [expr {(0.5 + $periods) * $period}]
     set control "save v(outp) v(outn)\ntran $step $stop 0 $step\nwrdata $name.txt v(outp) v(outn)"
     simulate $name [channel $kind $vicm $parameters $stimulus $control]
     lassign [wave::columns [file join $::env(SIGNOFF_DIR) $name.txt] time v(outp) v(outn)] times outp outn
     set diff [lmap p $outp n $outn {expr {$p - $n}}]
-    return [thd::analyze $times $diff $frequency 1 9]
+    return [thd::analyze $times $diff $frequency $periods 9]
 }
 
 # Distortion of a full-scale sine on the channel and on the model
