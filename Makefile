@@ -49,17 +49,24 @@ build/model/sagvane.osdi: model/sagvane.va
 	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 	@test -s $@
 
-# Compile the select logic that the channel testbench runs in d_cosim
-logic: build/logic/select.vvp
+# Compile the select logic of each channel count for d_cosim
+logic: build/logic/select.vvp build/logic/select8.vvp
 
 build/logic/select.vvp: logic/select.sv
 	@mkdir -p $(@D)
 	@rm -f $@
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -P sagvane_select.CHANNELS=4 -o $@ $<
 
-# Harden the select logic with the stock flow into build/flow
+build/logic/select8.vvp: logic/select.sv
+	@mkdir -p $(@D)
+	@rm -f $@
+	iverilog -g2012 -P sagvane_select.CHANNELS=8 -o $@ $<
+
+# Harden the select logic with the stock flow, four channels into build/flow
+# and eight into build/flow8
 flow:
-	tclsh scripts/flow.tcl harden
+	tclsh scripts/flow.tcl harden 4
+	tclsh scripts/flow.tcl harden 8
 
 channel: netlists logic
 	signoff sim signoff/sagvane.toml channel --corner tt

@@ -35,11 +35,15 @@ Vchannel0 channel0 0 pwl(0 0 2u 0 2.001u {dvdd} 4.1u {dvdd} 4.101u 0
 + 6.2u 0 6.201u {dvdd} 8.3u {dvdd} 8.301u 0)
 
 * Run the select logic in Icarus and drive the select resistors
+* d_cosim takes the top module's inputs, then its outputs, in the order of
+* the port list, and each vector port from its leftmost bit down, so
+* channel[1:0] is channel1 channel0 and sel[3:0] is sel3 down to sel0. The
+* refresh phases refa and refb end on digital nodes that nothing reads.
 Ainputs [clock reset_n enable channel1 channel0]
 + [clock_d reset_n_d enable_d channel1_d channel0_d] core_inputs
 .model core_inputs adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 Aselect [clock_d reset_n_d enable_d channel1_d channel0_d]
-+ [sel0_d sel1_d sel2_d sel3_d] select_logic
++ [sel3_d sel2_d sel1_d sel0_d refa_d refb_d] select_logic
 .model select_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/select.vvp"]
 Aoutputs [sel0_d sel1_d sel2_d sel3_d] [ssel0 ssel1 ssel2 ssel3] core_outputs
 .model core_outputs dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}

@@ -3,10 +3,13 @@
 FLOW_INPUTS := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME = sagvane_select
-export DESIGN_NICKNAME = select
+export DESIGN_NICKNAME ?= select
 export PLATFORM = ihp-sg13g2
 
+# Four channels unless a configuration that includes this one sets the count
+SELECT_CHANNELS ?= 4
 export VERILOG_FILES = $(FLOW_INPUTS)/../logic/select.sv
+export VERILOG_TOP_PARAMS = CHANNELS $(SELECT_CHANNELS)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_INPUTS)/select.sdc
 

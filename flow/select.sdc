@@ -9,7 +9,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set inputs [get_ports {rst_n enable channel[*]}]
-set outputs [get_ports {sel0 sel1 sel2 sel3}]
+set outputs [get_ports {sel[*] refa refb}]
 
 # Drive from the core, load with the level shifters and their wires
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]

@@ -7,6 +7,7 @@ namespace eval flow {
     variable derate 0.05
     variable defaultHome /opt/orfs/flow
     variable top sagvane_select
+    variable counts {4 8}
     variable script [file normalize [info script]]
     variable root [file dirname [file dirname $script]]
 
@@ -55,6 +56,30 @@ proc flow::slurp {path what} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Take the channel count from an argument, four when it is empty
+proc flow::channels {argument} {
+    variable counts
+    if {$argument eq ""} {
+        return [lindex $counts 0]
+    }
+    if {$argument ni $counts} {
+        fail "the channel count must be [join $counts " or "], not '$argument'"
+    }
+    return $argument
+}
+
+# Give each count its own flow configuration and build folder
+proc flow::config {count} {
+    variable root
+    set name [expr {$count == 4 ? "config.mk" : "config$count.mk"}]
+    return [file join $root flow $name]
+}
+
+proc flow::built {count} {
+    variable root
+    return [file join $root build [expr {$count == 4 ? "flow" : "flow$count"}]]
 }
 
 # Read the router's DRC count after its last iteration from its metrics
@@ -137,15 +162,14 @@ proc flow::run {log args} {
 }
 
 # The flow's make command with its work folder
-proc flow::make_command {work} {
-    variable root
+proc flow::make_command {work count} {
     return [list make -f [file join [home] Makefile] \
-        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=[file join $work orfs]]
+        DESIGN_CONFIG=[config $count] WORK_HOME=[file join $work orfs]]
 }
 
 # Read the flow's settings for the design
-proc flow::settings {work names} {
-    set make [make_command $work]
+proc flow::settings {work count names} {
+    set make [make_command $work $count]
     if {[catch {exec {*}$make {*}[lmap name $names {string cat print- $name}] 2>@1} printed]} {
         fail "the flow's settings can't be read: $printed"
     }
@@ -164,7 +188,7 @@ proc flow::settings {work names} {
 }
 
 # Harden the logic stage by stage into a folder, with its LVS netlist
-proc flow::harden {work} {
+proc flow::harden {work count} {
     variable stages
     if {![file exists [file join [home] Makefile]]} {
         fail "no OpenROAD-flow-scripts in [home]"
@@ -178,11 +202,12 @@ proc flow::harden {work} {
     file delete -force [file join $work orfs]
     file mkdir [file join $work orfs]
     set ::env(TMPDIR) /tmp
-    set make [make_command $work]
-    set objects [dict get [settings $work OBJECTS_DIR] OBJECTS_DIR]
+    set make [make_command $work $count]
+    set objects [dict get [settings $work $count OBJECTS_DIR] OBJECTS_DIR]
 
     set log [file join $work flow.log]
     file delete $log
+    say "hardening $count channels into $work"
     set started [clock seconds]
     foreach stage $stages {
         say $stage
@@ -266,7 +291,7 @@ proc flow::time_corner {} {
 }
 
 # Judge the hardened logic: route, maximal DRC, LVS and timing
-proc flow::check {built work} {
+proc flow::check {built work count} {
     variable corners
     variable derate
     variable rcScale
@@ -282,7 +307,7 @@ proc flow::check {built work} {
     set work [file normalize $work]
     file mkdir $work
     set names {RESULTS_DIR LOG_DIR OBJECTS_DIR RCX_RULES SLOW_LIB_FILES FAST_LIB_FILES}
-    set settings [settings $built $names]
+    set settings [settings $built $count $names]
     set results [dict get $settings RESULTS_DIR]
     set gds [file join $results 6_final.gds]
     set cdl [file join [dict get $settings OBJECTS_DIR] 6_final_concat.cdl]
@@ -291,20 +316,23 @@ proc flow::check {built work} {
             fail "$path is missing, run make flow"
         }
     }
+    say "checking $count channels from $built"
     set started [clock seconds]
 
     set metrics [file join [dict get $settings LOG_DIR] 5_2_route.json]
     set routeErrors [route_errors [slurp $metrics "the route metrics"]]
 
-    # Check the GDS with the kit's maximal deck. Density rules are left to
-    # the IP's top level, where fill is placed, because the flow places no
-    # active or poly fill and a block this small can't meet them alone.
+    # Check the GDS with the kit's maximal deck on one thread
+    # Density rules are left to the IP's top level, where fill is placed,
+    # because the flow places no active or poly fill and a block this small
+    # can't meet them alone. The deck takes its thread count from
+    # --density_thr even with density off, and --mp alone does not set it.
     set tech [file join [need PDK_ROOT] ihp-sg13g2 libs.tech klayout tech]
     say "klayout drc, maximal deck"
     set drcLog [file join $work drc.log]
     file delete -force $drcLog [file join $work drc]
     run $drcLog python3 [file join $tech drc run_drc.py] --path=$gds --topcell=$top \
-        --run_dir=[file join $work drc] --no_density --mp=1
+        --run_dir=[file join $work drc] --no_density --mp=1 --density_thr=1
     lassign [drc_errors [slurp $drcLog "the DRC log"]] drcErrors drcRules
 
     # Compare the GDS with the flow's netlist by the kit's own LVS deck
@@ -378,22 +406,23 @@ if {[info commands ord::get_db] ne ""} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set built [file join $flow::root build flow]
-    set command [lindex $argv 0]
+    lassign $argv command argument
     set status [catch {
+        if {[llength $argv] > 2 || $command ni {harden check home}} {
+            flow::fail "usage: tclsh scripts/flow.tcl harden|check \[4|8\] or home"
+        }
+        set count [flow::channels $argument]
+        set built [flow::built $count]
         switch -- $command {
             harden {
-                flow::harden $built
+                flow::harden $built $count
             }
             check {
                 set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $built check]}]
-                flow::check $built $work
+                flow::check $built $work $count
             }
             home {
                 puts [flow::home]
-            }
-            default {
-                flow::fail "usage: tclsh scripts/flow.tcl harden|check|home"
             }
         }
     } message]

@@ -75,36 +75,55 @@ proc logic::cell_models {folder} {
     return [list $copy [file join [file dirname $source] sg13g2_udp.v]]
 }
 
+# Read the width of the select port of a routed netlist
+proc logic::select_width {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*output\s+\[(\d+):0\]\s+sel\s*;} $text -> msb]} {
+        fail "the routed netlist $netlist has no select port sel"
+    }
+    return [expr {$msb + 1}]
+}
+
 # Compile and run the testbench around one view of the logic
-proc logic::simulate {folder name sources} {
+# The routed netlist has its count built in, so only the testbench takes it.
+proc logic::simulate {folder name count sources} {
     variable root
     set image [file join $folder select_tb_$name.vvp]
     file delete -force $image
-    run iverilog -g2012 -Wall -o $image {*}$sources [file join $root logic select_tb.sv]
+    set netlist [expr {$name eq "gate"}]
+    run iverilog -g2012 -Wall -P sagvane_select_tb.CHANNELS=$count -P sagvane_select_tb.NETLIST=$netlist \
+        -o $image {*}$sources [file join $root logic select_tb.sv]
     if {![file exists $image]} {
         fail "iverilog wrote no $image"
     }
     return [summary [run vvp -n $image]]
 }
 
-# Run the testbench on the RTL and on the routed netlist
-proc logic::main {} {
+# Run the testbench on the RTL and on the routed netlist of one count
+proc logic::main {argument} {
     variable root
+    set count [flow::channels $argument]
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
     } else {
-        set folder [file join $root build logic tb]
+        set folder [file join $root build logic [expr {$count == 4 ? "tb" : "tb$count"}]]
     }
     file mkdir $folder
+    puts "logic: $count channels"
 
-    set rtl [simulate $folder rtl [list [file join $root logic select.sv]]]
+    set rtl [simulate $folder rtl $count [list [file join $root logic select.sv]]]
 
-    set built [file join $root build flow]
-    set routed [file join [dict get [flow::settings $built RESULTS_DIR] RESULTS_DIR] 6_final.v]
+    set built [flow::built $count]
+    set routed [file join [dict get [flow::settings $built $count RESULTS_DIR] RESULTS_DIR] 6_final.v]
     if {![file exists $routed]} {
         fail "the routed netlist $routed is missing, run make flow"
     }
-    set gate [simulate $folder gate [list $routed {*}[cell_models $folder]]]
+    if {[select_width $routed] != $count} {
+        fail "the routed netlist $routed has [select_width $routed] selects, not $count"
+    }
+    set gate [simulate $folder gate $count [list $routed {*}[cell_models $folder]]]
 
     puts "rtl_checks = [lindex $rtl 1]"
     puts "rtl_failures = [lindex $rtl 2]"
@@ -114,7 +133,11 @@ proc logic::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch logic::main message]} {
+    if {[llength $argv] > 1} {
+        puts "logic: usage: tclsh scripts/logic.tcl \[4|8\]"
+        exit 1
+    }
+    if {[catch {logic::main [lindex $argv 0]} message]} {
         puts $message
         exit 1
     }

@@ -101,6 +101,41 @@ test home-set {a set FLOW_HOME is kept} -body {
     set home
 } -result /somewhere/flow
 
+# Channel count
+test channels-default {no count means four channels} -body {
+    flow::channels ""
+} -result 4
+
+test channels-eight {a count of eight is kept} -body {
+    flow::channels 8
+} -result 8
+
+test channels-other {a count other than four or eight fails} -body {
+    flow::channels 6
+} -returnCodes error -match glob -result {*must be 4 or 8, not '6'*}
+
+test channels-folders {each count has its own configuration and build folder} -body {
+    list [file tail [flow::config 4]] [file tail [flow::config 8]] \
+        [file tail [flow::built 4]] [file tail [flow::built 8]]
+} -result {config.mk config8.mk flow flow8}
+
+# Routed netlist's select port
+test select-width {the select port's width is read} -setup {
+    set netlist [makeFile "module sagvane_select (clk, sel);\n input clk;\n output \[7:0\] sel;\nendmodule" routed8.v]
+} -body {
+    logic::select_width $netlist
+} -cleanup {
+    removeFile routed8.v
+} -result 8
+
+test select-width-missing {a netlist without the select port fails} -setup {
+    set netlist [makeFile "module sagvane_select (clk, sel0);\n input clk;\n output sel0;\nendmodule" routed.v]
+} -body {
+    logic::select_width $netlist
+} -cleanup {
+    removeFile routed.v
+} -returnCodes error -match glob -result {*has no select port sel*}
+
 # Logic testbench summary
 test logic-summary {cycles, checks and failures are read} -body {
     logic::summary [canned logic_summary.txt]
