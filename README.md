@@ -10,7 +10,9 @@ transconductance is one third of the input pair's, so the common-mode loop
 crosses near the differential loop's 5 MHz. The OTA, the CMFB and the gain
 resistors are drawn in Magic and simulated from their extracted netlists.
 The select logic, in SystemVerilog, drives the selects from the digital
-core's clock and opens every switch for one clock between two channels. A
+core's clock and opens every switch for one clock between two channels.
+One module serves four or eight channels, and it also gives the two refresh
+phases of the eight-channel variant's bootstrapped switches. A
 Verilog-A model of the channel, fitted at each corner from block
 simulations, runs the sweeps that are too long for the transistors.
 
@@ -40,8 +42,13 @@ extracted" is the channel with the OTA, CMFB and rnet from their extracted
 netlists and the other blocks from their schematics, "extracted" a drawn
 block alone, "schematic" every block from its schematic, "model" the
 Verilog-A model fitted at the same corner, and "logic" the select logic in
-Icarus or after the OpenROAD flow. The datasheet, `doc/datasheet.rst`,
-gives every row, the figures by corner and the curves.
+Icarus or after the OpenROAD flow. The select logic's rows are from
+`signoff sim signoff/sagvane.toml logic --corner tt` and `flow --corner tt`
+on the tree of commit b5cb874 on 2026-12-26, after the refresh phases were
+added. They give the worst of both channel counts, the eight-channel build
+being run by `tclsh scripts/logic.tcl 8` and `tclsh scripts/flow.tcl check
+8`. The datasheet, `doc/datasheet.rst`, gives every row, the figures by
+corner and the curves.
 
 | Row | Limit | Worst | Mark | Where |
 | --- | --- | --- | --- | --- |
@@ -63,9 +70,9 @@ gives every row, the figures by corner and the curves.
 | Model differential phase margin against the channel's | within 3 deg | 0.32 deg | model, core extracted | ss_cold |
 | Model switch fit residual | at most 0.1 Ohm | 0.056 Ohm | model, switch schematic | ss_cold, vicm 1.15 V |
 | Model crosstalk against the channel, 1 MHz (estimate) | within 3 dB | 0.001 dB | model, core extracted | tt |
-| Select logic testbench and reset test, RTL and routed netlist | 0 failures | 0 | logic | Icarus |
-| Select logic violations after the flow, with the kit's LVS and DRC | 0 | 0 | logic | routed layout |
-| Select logic setup and hold slack, 5% derate | at least 0 ns | 9.16 ns, 0.125 ns | logic | slow and fast corners |
+| Select logic testbench and reset test, RTL and routed netlist, four and eight channels | 0 failures | 0 | logic | Icarus |
+| Select logic violations after the flow, with the kit's LVS and DRC, four and eight channels | 0 | 0 | logic | routed layout |
+| Select logic setup and hold slack, 5% derate, four and eight channels | at least 0 ns | 9.16 ns, 0.135 ns | logic | setup at the slow corner with eight channels, hold at the fast corner |
 | Break-before-make gap in the channel walk, avdd 3.0 and 3.6 V | at least 10 ns | 17.7 ns | core extracted, logic in d_cosim | ss_cold, avdd 3.6 V |
 | OTA open-loop gain | at least 66 dB | 73.8 dB | extracted | ff_hot |
 | CMFB steered share at 0.5 V, also at two cold crossings | at most 50% | 40.0% | extracted | ff, -40 C, 3.6 V, bcs passives |
@@ -105,10 +112,11 @@ the project's sign-off tool, which is installed on the team's machines.
 
 | Command | What it does |
 | --- | --- |
-| `make` | netlists every leaf cell from its schematic, draws the layouts, compiles the model and the select logic |
+| `make` | netlists every leaf cell from its schematic, draws the layouts, compiles the model, and compiles and hardens the select logic |
 | `make layout` | draws the OTA, CMFB and rnet with their Magic scripts into `build/gds/` |
 | `make model` | compiles `model/sagvane.va` with OpenVAF into `build/model/` |
-| `make logic` | compiles the select logic with Icarus for the channel testbench's d_cosim |
+| `make logic` | compiles the select logic with Icarus for ngspice's d_cosim, four channels into `build/logic/select.vvp` and eight into `build/logic/select8.vvp` |
+| `make flow` | hardens the select logic with the stock OpenROAD flow, four channels into `build/flow` and eight into `build/flow8` |
 | `make channel` | runs the channel testbench at tt, printing its figures |
 | `make check` | builds everything from source, measures the latch-up and wide-metal spacing rules on the layouts, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line `check: N passed, N failed` |
 | `make crossings` | runs the crossing corners outside CI (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
@@ -135,7 +143,7 @@ testbench at one corner.
 | `spice/` | the channel `sagvane`, hand-written SPICE above the leaves |
 | `logic/` | the select logic and its self-checking Icarus testbench |
 | `model/` | the Verilog-A model of the channel |
-| `flow/` | the inputs of the stock OpenROAD flow for the select logic |
+| `flow/` | the inputs of the stock OpenROAD flow for the select logic, with a configuration for each channel count |
 | `benches/` | the ngspice testbenches, with their shared sources and loads |
 | `scripts/` | the Tcl measurements of settling, THD, start-up and offset, the model's fit and comparison, the logic and flow testbenches, the layout rule measurement, the centroid and coupling checks of the drawn blocks and the check driver |
 | `tests/` | tcltest cases of the measurements, the model fit, the layout rule measurement and the centroid and coupling checks, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
