@@ -1,6 +1,6 @@
 # Sagvane build and checks
 
-CELLS := esd monitor lshift tgate idle rnet ota cmfb bias idle8 rshift vboost refstop
+CELLS := esd monitor lshift tgate idle rnet ota cmfb bias idle8 rshift vboost refstop bootswitch
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
