@@ -87,8 +87,19 @@ N 740 -60 740 60 {lab=xb}
 N 740 -100 760 -100 {lab=xb}
 N 740 60 760 60 {lab=xb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=M7 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 -250 800 -130 {lab=avddf}
-N 800 -130 800 -100 {lab=avddf}
+N 800 -250 800 -220 {lab=avddf}
+N 800 -160 800 -130 {lab=enp}
+N 800 -130 800 -100 {lab=enp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -190 0 0 {name=M10 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -190 0 0 {name=l11 lab=hold}
+C {lab_pin.sym} 800 -190 0 1 {name=l12 lab=avddf}
+T {hold cuts en's pull-up, so hold
+opens a channel even with sel high} 600 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 60 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 880 0 880 30 {lab=en}
+C {lab_pin.sym} 840 60 0 0 {name=l13 lab=hold}
+C {lab_pin.sym} 880 90 0 1 {name=l14 lab=avss}
+C {lab_pin.sym} 880 60 0 1 {name=l15 lab=avss}
 T {en buffer on the filtered rail so
 avdd ripple stays off the NMOS gates} 820 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 60 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
