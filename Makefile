@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists layout model logic flow channel crossings plots sweeps load test check clean
+.PHONY: all schematics netlists layout model logic flow channel crossings extended plots sweeps load test check clean
 
 all: netlists layout model logic flow
 
@@ -74,6 +74,10 @@ channel: netlists logic
 # Run the crossing corners outside CI and keep the log for doc/crossings.rst
 crossings: netlists layout logic
 	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.txt
+
+# Run the eight-channel rows too long for CI, outside it
+extended: netlists layout logic
+	signoff run extended/sagvane8.toml 2>&1 | tee build/extended.txt
 
 # Draw the datasheet plots from runs at tt; gnuplot is Debian's gnuplot-nox
 plots: netlists layout

@@ -952,3 +952,41 @@ N 3540 2260 3600 2260 {lab=sh}
 C {lab_pin.sym} 3600 2260 0 1 {name=l299 lab=sh}
 T {small static gates, the delay chain sets
 the phase timing} 100 2530 0 0 0.2 0.2 {}
+T {10 fF on each gate stack node, so an input edge
+cannot pull it past a rail and the time step stays sane} 0 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 80 2720 0 0 {name=Cst1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 80 2690 3 0 {name=lst1a lab=bot_stack}
+C {lab_pin.sym} 80 2750 1 0 {name=lst1b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 220 2720 0 0 {name=Cst2 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 220 2690 3 0 {name=lst2a lab=dis_stack}
+C {lab_pin.sym} 220 2750 1 0 {name=lst2b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 360 2720 0 0 {name=Cst3 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 2690 3 0 {name=lst3a lab=kickb_stack}
+C {lab_pin.sym} 360 2750 1 0 {name=lst3b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 500 2720 0 0 {name=Cst4 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2690 3 0 {name=lst4a lab=off2_stack}
+C {lab_pin.sym} 500 2750 1 0 {name=lst4b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 640 2720 0 0 {name=Cst5 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2690 3 0 {name=lst5a lab=on2b_stack}
+C {lab_pin.sym} 640 2750 1 0 {name=lst5b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 780 2720 0 0 {name=Cst6 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 2690 3 0 {name=lst6a lab=p1_stack}
+C {lab_pin.sym} 780 2750 1 0 {name=lst6b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 920 2720 0 0 {name=Cst7 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 2690 3 0 {name=lst7a lab=p2_stack}
+C {lab_pin.sym} 920 2750 1 0 {name=lst7b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 1060 2720 0 0 {name=Cst8 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 2690 3 0 {name=lst8a lab=penb_stack}
+C {lab_pin.sym} 1060 2750 1 0 {name=lst8b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 1200 2720 0 0 {name=Cst9 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2690 3 0 {name=lst9a lab=rn_stack}
+C {lab_pin.sym} 1200 2750 1 0 {name=lst9b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 1340 2720 0 0 {name=Cst10 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 2690 3 0 {name=lst10a lab=sh_stack}
+C {lab_pin.sym} 1340 2750 1 0 {name=lst10b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 1480 2720 0 0 {name=Cst11 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 2690 3 0 {name=lst11a lab=sn_stack}
+C {lab_pin.sym} 1480 2750 1 0 {name=lst11b lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 1620 2720 0 0 {name=Cst12 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 2690 3 0 {name=lst12a lab=win_stack}
+C {lab_pin.sym} 1620 2750 1 0 {name=lst12b lab=avss}

@@ -970,9 +970,88 @@ These curves are drawn by ``make plots`` (``doc/plots/plots.gp``) from
 
 The THD and crosstalk curves of the model are under Model sweeps, above.
 
+Sagvane8
+--------
+
+``sagvane8`` is the same driver behind an eight-channel mux. Each input pin
+has the same secondary ESD stage, and each channel's two sides pass through
+a bootstrapped switch (``bootswitch``) instead of a transmission gate. Each
+side of the switch is a T: two series hv NMOS share one boosted gate, and a
+shunt ties their middle node to vocm while the channel is off. The boosted
+gate sits at the pin voltage plus vboost, so the on-resistance hardly moves
+with the pin. vboost is avdd through a 225 kohm rppd into 96 pF of
+cap_cmim, so a supply tone does not reach the gate drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+   * - in0p, in0n to in7p, in7n
+     - input
+     - 0.9 to 2.4 V
+   * - sel0 to sel7
+     - input
+     - 0 or dvdd, one-hot, active high; all low turns every channel off
+   * - refa, refb
+     - input
+     - 0 or dvdd, the refresh phases from the select logic
+   * - outp, outn, vocm, ibias, avdd, dvdd, avss
+     - as ``sagvane``
+     -
+
+Refresh
+~~~~~~~
+
+While a channel is on, leakage slowly drains its boosted gates. A small
+pump on each side, clocked by the two refresh phases, tops the bootstrap
+capacitor up to vboost. The select logic gives the phases (module
+``sagvane_select`` with ``CHANNELS = 8``): each is high for 63 clocks of
+every 128 of the 50 MHz core clock, one clock with both low separates them,
+they are low during reset, and a swap never falls in the clock where the
+selects change. Two refresh shifters (``rshift``) bring them to avdd level
+without the select shifters' rail filter.
+
+If the refresh clock stops while dvdd is present, a detector (``refstop``)
+raises the hold of every select shifter once either phase has not been high
+for about 20 us, which opens every switch and closes the idle shunt. After
+reset the detector holds every channel off until both phases have been high
+once, about 1.3 us after the logic leaves reset. Every channel is also held
+off while dvdd is absent, as in ``sagvane``.
+
+Turning a channel on or off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A delay chain of about 3 ns a stage at tt orders each change. On turn-on the
+shunt opens, the gate is kicked to vboost from the bootstrap capacitor with
+its bottom plate held at avss, and then the bottom plate is lifted onto the
+pin, so the gate reaches the pin plus vboost about 20 ns after the select's
+level shifter. On turn-off the bottom plate goes to avss first, which brings
+the gate down to vboost, then the gate is discharged through a cascode and
+the shunt closes. No device then sees more than avdd across two terminals
+at the end of a step, although edges overshoot (see below).
+
+Supply the avdd pin from a source that can sink current. A current injected
+into an off pin above avdd leaves through the ESD clamp PMOS into avdd, and
+part of it as holes into the substrate. Below avss most of it leaves as
+electrons injected into the substrate, which any n+ nearby can collect. The
+drawn switch will therefore place the pin-side junctions (both clamps and
+the first series device's outer diffusion) inside a p+ ring and an n-well
+ring on avdd, give the two series devices separate diffusions and rings, and
+keep the mux line's n+ far from them. The injection figures are not
+simulated yet.
+
+Every row
+~~~~~~~~~
+
+FIGURES_PLACEHOLDER
+
 Not yet built
 -------------
 
 The mux, ESD stages, level shifters, idle gate and bias are not drawn yet.
-The eight-channel variant with a bootstrapped input switch is not started,
-and stands open in ``signoff/pending``.
+The bootstrapped switch, the refresh shifters, the detector and the boost
+filter of ``sagvane8`` are not drawn yet; the bootstrapped switch is the
+next part to draw, with the guard rings that the injection case needs (see
+Sagvane8).

@@ -535,3 +535,102 @@ CI over its CPU budget
    from zero; a node set on ibias, ngspice's node damping, KLU (7% faster
    per ``psrr`` run) and other gmin factors (1.5 to 10, all slower) did
    not get it there.
+
+Eight-channel variant
+---------------------
+
+The bootstrapped switch was designed on a hand-written prototype netlist
+with one-corner transients at pin levels of 0.9 and 2.4 V, and a throwaway
+script that took the largest terminal-pair voltage of every device against
+avdd at each instant. The drawn schematic, ``cells/bootswitch.sch``, netlists
+to the same circuit device for device, and gave the same figures to every
+printed digit on that testbench. Channel figures below come from ``signoff
+sim signoff/sagvane8.toml BENCH`` runs on 2026-12-26, on the schematic with
+the OTA, CMFB and rnet extracted.
+
+Bootstrapped bottom switch that could not be turned off
+   The first cut followed the usual bootstrapped switch, in which the bottom
+   plate reaches the pin through an NMOS whose gate is the boosted gate
+   itself. At turn-off that NMOS stays on as long as the bottom plate is
+   pulled down, because its gate rides the plate up by vboost, so the
+   pull-down fought the pin. The pin range of 0.9 to 2.4 V is far enough
+   inside the 3 V rail that a plain transmission gate passes the bottom
+   plate, so the bottom switch is now an NMOS and PMOS pair driven from the
+   select, and the boosted gate drives only the two series devices.
+
+Pump latch balanced in the operating point
+   The refresh pump's latch and its cross-coupled switches are both
+   symmetric, so the operating point found their metastable middle, drew
+   7 uA from vboost and left vboost at 1.6 V, which its 20 us filter could
+   not restore within a testbench. The latch is now forced to one state
+   while the channel is off (its set input is a NOR with enb), the pump's
+   second node is held at the pin by an NMOS on the gate driver node, and a
+   PMOS from vboost holds the first node high until the gate rises. The
+   operating point now has one solution, with vboost at avdd.
+
+Pump charge lost at every swap
+   With 0.5 um wide, 0.45 um long pump switches the boosted gate lost about
+   50 mV at every swap instead of gaining. While a pump node rose, the
+   NMOS that pulls its partner to the pin turned on well before the PMOS
+   that joins that partner to the top plate turned off, and the top plate
+   discharged through both. The switches are now 0.3 um wide and 1 um long,
+   which slows the swap to far less than the 1.28 us between swaps, and the
+   gate gains a few millivolts a swap until it reaches the pin plus vboost.
+
+Pump nodes overstressed when the bottom plate jumped
+   With the pump referred to the bottom plate, the plate's jump from avss
+   to the pin at turn-on left the weak pump nodes behind by the pin voltage,
+   up to 5.1 V across a pump device. The pump now takes its input from the
+   pin node, which does not jump, so its nodes stay within vboost of it.
+
+Pump in the wrong state after the lift
+   At a pin of 2.4 V the off state leaves only 0.6 V between the pin and the
+   top plate, and the parked pump sometimes settled with its nodes swapped.
+   The first swap after turn-on then drove a node to the pin plus twice
+   vboost, 6.2 V at tt. The PMOS from vboost that parks the first node high
+   fixed the state at every pin level, and the pump now starts only about
+   200 ns after the gate rises, once its nodes have followed the lifted
+   plate.
+
+Bottom plate pulled below avss at turn-off
+   When the gate was discharged while the driver PMOS still joined it to
+   the top plate, the top plate and, through the capacitor, the bottom plate
+   were dragged down, to -0.3 V, which put 3.9 V across the bottom plate's
+   switches at ff_hot. The driver PMOS is now opened (its gate pulled to
+   avdd) at the second step, and the gate's cascode discharge and the shunt
+   start one delay stage later. A slower first step (a 0.6 um pull-down)
+   lets the gate follow the top plate, and a 32 um NMOS holds the bottom
+   plate at avss while the kick draws charge from the capacitor.
+
+Stopped refresh that opened no channel
+   The select level shifter's hold only pulled the latch's x node low. With
+   the select high, the input NMOS held the other node low, so en stayed
+   high at tt and ff_hot, and a stopped refresh left the selected switch on
+   with its gate drooping (ss_cold passed only because its weak input lost
+   the fight). The en buffer's pull-up now passes through a PMOS gated by
+   hold, and an NMOS on hold pulls en low, so hold opens the channel
+   whatever the select does. The four-channel channel uses the same cell.
+
+Time reversal in the Icarus shim
+   With the refresh phases taken from the select logic under d_cosim, each
+   refresh swap made ngspice reject a time step after the shim had moved
+   on, and the run ended with an error. The walk takes its refresh phases
+   from pulse sources with the logic's timing. The logic's own refresh
+   rules are checked by its testbench with both channel counts.
+
+Core clock setting the time step
+   The 50 MHz clock fed to the logic through an analog source and a bridge
+   put two breakpoints in every 20 ns, so the first eight-channel walk made
+   21,900 time points and took 10.7 CPU minutes at tt. The clock now comes
+   from a digital oscillator straight into d_cosim, which leaves the analog
+   time step free between the selects' edges.
+
+CPU time of the eight-channel configuration
+   The eight-channel channel has about 1,270 MOS devices, over four times
+   the four-channel channel's, and every row with a channel on is a
+   transient. At tt a time point takes about 33 ms, the operating point
+   and netlist expansion about 10 s, a settling run about 1 CPU minute, a
+   loop-gain run 2 minutes and the channel walk about 6. The gain row's
+   180 runs, the supply rejection's 30 and the THD's 9 (each 120 us long)
+   would take several CPU hours, far over CI's budget, so they run outside
+   CI from ``extended/sagvane8.toml`` and stand open in ``signoff/pending``.

@@ -10,7 +10,9 @@ from the review of the first landed channel, which read its netlists and
 waveforms and simulated the crossing corners on a copy. Rows U1 to U10 come
 from the review of the drawn core, the model and the select logic, which
 reran CI, rebuilt and signed off the three layouts, read their extracted
-netlists, reran the model at ff_hot and mutated the select logic.
+netlists, reran the model at ff_hot and mutated the select logic. Rows V1
+to V10 come from the two reviews of the eight-channel plan, which worked
+their cases by hand from the plan and the kit's model files.
 
 .. list-table::
    :header-rows: 1
@@ -366,3 +368,83 @@ netlists, reran the model at ff_hot and mutated the select logic.
      - The row runs at avdd 3.0 and 3.6 V, and the datasheet gives the
        worst of both.
      - ``break_before_make``.
+   * - V1
+     - With the four-channel idle block (a NOR of en0 to en3), sel5 high
+       leaves the idle shunt closed, about 200 ohm to vocm against a 700 ohm
+       channel path, so the gain falls near -0.44.
+     - critical
+     - ``idle8`` closes the idle shunt only while all eight enables are low.
+     - ``idle_gate_open`` in the channel walk, and ``idle8_any_high`` on the
+       cell.
+   * - V2
+     - Refresh phases through the select shifter's filtered en buffer reach
+       only 1.3 to 2.7 V at 781 kHz into 0.4 pF at avdd 3.0 V.
+     - high
+     - ``rshift`` runs its output buffers from avdd directly.
+     - ``refresh_high`` and ``refresh_low`` at every corner, ss_cold with
+       dvdd 1.08 V included, with the full 0.4 pF load.
+   * - V3
+     - Recharging the bootstrap capacitor from avdd lets a 100 kHz avdd tone
+       move the gate drive, about 48 dB of rejection.
+     - high
+     - The capacitors charge from vboost, avdd through a 225 kohm rppd into
+       96 pF of cap_cmim, and the pump's latch runs from vboost.
+     - ``vboost_pole`` on the filter. ``supply_rejection`` at full-scale
+       input runs outside CI (``extended/sagvane8.toml``) and stands open.
+   * - V4
+     - The boosted gate has no DC path, so every operating point leaves the
+       switch open, and naive transient replacements cost CPU hours.
+     - high
+     - Every row with a channel on is a transient from an operating point
+       with every channel off. Loop margins come from a transient with
+       multi-tone voltage and current injections, by Tian's method. The
+       rows too long for CI (gain, supply rejection, THD, isolation) run
+       from ``extended/sagvane8.toml``.
+     - The configuration's CPU time in the CI log; the design notes give
+       the cost of each testbench.
+   * - V5
+     - Turning a channel off at a 2.4 V pin puts about 5.2 V across the
+       cascode while the boosted node discharges.
+     - medium
+     - Two-step discharge: the bottom plate goes to avss first, taking the
+       gate to vboost, then the driver PMOS opens and the gate discharges
+       through a cascode on avdd.
+     - ``device_stress`` over the channel walk at every corner, pins from
+       0.9 to 2.4 V. Not met yet: logic gates' stack nodes overshoot the
+       rails at edges (see ``signoff/pending``).
+   * - V6
+     - With dvdd present and the refresh clock stopped, nothing opens the
+       selected switch while its gate droops.
+     - medium
+     - ``refstop`` raises every select shifter's hold when either phase has
+       not been high for about 20 us, and hold now cuts the en buffer's
+       pull-up, so the channel opens with its select high.
+     - ``stopped_refresh`` at every corner, the clock stopped in each of
+       three states.
+   * - V7
+     - A current injected into an off pin leaves partly as substrate
+       minority carriers that the models return to ideal rails.
+     - critical
+     - Not built yet. The plan's guard rings belong to the drawn switch.
+     - Open: the injection testbench is in ``signoff/pending``.
+   * - V8
+     - With the shunt on avss, -2.5 mA into an off pin puts about 10 uA on
+       the mux line through the second series device.
+     - high
+     - The shunt ties the middle node to vocm.
+     - Open: the injection testbench is in ``signoff/pending``.
+   * - V9
+     - During injection the clamps and the first device see about 4.2 V at
+       ff_hot for as long as the short lasts.
+     - medium
+     - Its own figure against the hv oxide rating, apart from the stress
+       row.
+     - Open: the injection testbench is in ``signoff/pending``.
+   * - V10
+     - Closing the shunt on en's edge while the gate is still boosted pulls
+       the middle node down and stresses both series devices.
+     - medium
+     - The shunt closes together with the gate's second discharge step,
+       after the first step has taken the gate to vboost, and opens two
+       delay stages before the kick.
+     - ``device_stress`` over both edges of every channel in the walk.

@@ -18,8 +18,12 @@ proc tone::rejection {data input frequency start stop} {
 }
 
 proc tone::main {arguments} {
+    set gainName ""
+    if {[lindex $arguments 0] eq "-gain"} {
+        set arguments [lassign $arguments -> gainName]
+    }
     if {[llength $arguments] < 3} {
-        fail "usage: tone.tcl RECORD FREQUENCY NAME:INPUT:START:STOP ..."
+        fail "usage: tone.tcl \[-gain NAME\] RECORD FREQUENCY NAME:INPUT:START:STOP ..."
     }
     set arguments [lassign $arguments name frequency]
     if {![string is double -strict $frequency] || $frequency <= 0} {
@@ -48,6 +52,9 @@ proc tone::main {arguments} {
         }
     }
     puts [format "rejection_db = %.4g" $worst]
+    if {$gainName ne ""} {
+        puts [format "%s = %.4g" $gainName [expr {-$worst}]]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

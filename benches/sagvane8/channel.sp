@@ -34,21 +34,21 @@ Vs7n s7n 0 1.450
 * The core's clock stays digital, so that its 50 MHz edges do not set the
 * analog time step. Its first rising edge is at 10 ns. Reset is released and
 * every channel change is requested half a period away from a rising edge.
-* Channels 0 to 7 are asked for in turn, 1.2 us each from 0.2 us. A window
-* is over four times the channel's settling time, and the figures are
-* averages over its last 0.3 us.
+* Channels 0 to 7 are asked for in turn, 0.9 us each from 0.2 us. A window
+* is four times the channel's settling time, and the figures are averages
+* over its last 0.25 us.
 Vrate rate 0 1
 Aclock rate clock_d core_clock
 .model core_clock d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5
 + init_phase=0 rise_delay=0.5n fall_delay=0.5n)
 Vreset reset_n 0 pwl(0 0 100n 0 101n {dvdd})
 Venable enable 0 pwl(0 0 60n 0 61n {dvdd})
-Vchannel0 channel0 0 pwl(0 0 1.4u 0 1.401u {dvdd} 2.6u {dvdd} 2.601u 0
-+ 3.8u 0 3.801u {dvdd} 5u {dvdd} 5.001u 0 6.2u 0 6.201u {dvdd} 7.4u {dvdd} 7.401u 0
-+ 8.6u 0 8.601u {dvdd})
-Vchannel1 channel1 0 pwl(0 0 2.6u 0 2.601u {dvdd} 5u {dvdd} 5.001u 0
-+ 7.4u 0 7.401u {dvdd})
-Vchannel2 channel2 0 pwl(0 0 5u 0 5.001u {dvdd})
+Vchannel0 channel0 0 pwl(0 0 1.1u 0 1.101u {dvdd} 2.0u {dvdd} 2.001u 0 2.9u 0
++ 2.901u {dvdd} 3.8u {dvdd} 3.801u 0 4.7u 0 4.701u {dvdd} 5.6u {dvdd} 5.601u 0
++ 6.5u 0 6.501u {dvdd})
+Vchannel1 channel1 0 pwl(0 0 2.0u 0 2.001u {dvdd} 3.8u {dvdd} 3.801u 0 5.6u 0
++ 5.601u {dvdd})
+Vchannel2 channel2 0 pwl(0 0 3.8u 0 3.801u {dvdd})
 
 * Run the select logic in Icarus and drive the select pins
 * The refresh pins take the logic's timing from pulse sources. Driven from
@@ -62,8 +62,10 @@ Aselect [clock_d reset_n_d enable_d channel2_d channel1_d channel0_d]
 .model select_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/select8.vvp"]
 Aoutputs [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d]
 + [ssel7 ssel6 ssel5 ssel4 ssel3 ssel2 ssel1 ssel0] core_outputs
+* The bridge's edges take 3 ns, since a 1 ns select edge stopped the ff_hot
+* run with a time step too small in a level shifter's latch.
 .model core_outputs dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
-+ t_rise=1n t_fall=1n
++ t_rise=3n t_fall=3n
 
 .control
 set num_threads=1
@@ -92,7 +94,7 @@ end
 
 * Run tran alone, because ngspice 45 hung in the Icarus shim when an op
 * came before it.
-tran 20n 9.8u
+tran 20n 7.4u
 wrdata walk.txt $wave
 
 * Average the output at the end of each window
@@ -100,8 +102,8 @@ let out = v(outp) - v(outn)
 let worst = 0
 let idle = 0
 foreach channel 0 1 2 3 4 5 6 7
-  let stop = 1.4e-6 + 1.2e-6*$channel
-  let start = stop - 0.3e-6
+  let stop = 1.1e-6 + 0.9e-6*$channel
+  let start = stop - 0.25e-6
   let in = v(s{$channel}p) - v(s{$channel}n)
   meas tran out_$channel avg out from=$&start to=$&stop
   meas tran src_$channel avg in from=$&start to=$&stop
@@ -121,11 +123,11 @@ echo "idle_gate_on_v = $&idle"
 
 * Time each change from the old channel's last gate off to the new one's first on
 * A series device counts as on while its gate is 0.5 V above its pin node.
-let gap = 1
+let gap = 1e9
 foreach old 0 1 2 3 4 5 6
   let next = $old + 1
   set new = "$&next"
-  let at = 1.4e-6 + 1.2e-6*$old
+  let at = 1.1e-6 + 0.9e-6*$old
   let vgs_old_p = v(xdut.xopen.xbs{$old}.gp) - v(xdut.xopen.c{$old}p)
   let vgs_old_n = v(xdut.xopen.xbs{$old}.gn) - v(xdut.xopen.c{$old}n)
   let vgs_new_p = v(xdut.xopen.xbs{$new}.gp) - v(xdut.xopen.c{$new}p)

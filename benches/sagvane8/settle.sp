@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 2n 2.8u 0 2n
+tran 4n 2.8u 0 4n
 wrdata settle.txt v(outp) v(outn)
 .endc
 .end

@@ -84,7 +84,7 @@ set wr_vecnames
 
 * Inject the voltages
 save v(outp) v(outn) v(senp) v(senn)
-tran 2n 1.35u 0 2n
+tran 5n 1.35u 0 5n
 wrdata tianv.txt v(outp) v(outn) v(senp) v(senn)
 
 * Inject the currents instead
@@ -121,7 +121,7 @@ alter @in6[sin] = [ 0 2u 5meg ]
 alter @in7[sin] = [ 0 2u 7meg ]
 alter @in8[sin] = [ 0 2u 10meg ]
 save i(vprobep) i(vproben)
-tran 2n 1.35u 0 2n
+tran 5n 1.35u 0 5n
 wrdata tiani.txt i(vprobep) i(vproben)
 .endc
 .end

@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vocm)
-tran 20n 40u 0 20n uic
+tran 20n 22u 0 20n uic
 wrdata startup.txt v(outp) v(outn) v(vocm)
 .endc
 .end

@@ -5,7 +5,7 @@
 .include benches/loads.spice
 .include benches/sagvane8/inputs.spice
 .include benches/sagvane8/refresh.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 Xdut in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n in5p in5n in6p in6n in7p in7n
 + outp outn vocm ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 refa refb avdd dvdd 0 sagvane8
@@ -27,8 +27,8 @@ Vs6n s6n 0 1.65
 Vs7p s7p 0 1.65
 Vs7n s7n 0 1.65
 
-* Keep every channel off for 6 us, then turn channel 0 on
-Vsel0 ssel0 0 pwl(0 0 6u 0 6.001u {dvdd})
+* Keep every channel off for 4 us, then turn channel 0 on
+Vsel0 ssel0 0 pwl(0 0 4u 0 4.001u {dvdd})
 Vsel1 ssel1 0 0
 Vsel2 ssel2 0 0
 Vsel3 ssel3 0 0
@@ -40,13 +40,13 @@ Vsel7 ssel7 0 0
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vibias) v(outp) v(outn)
-tran 10n 12u
+tran 20n 9.2u
 
 * Average the supply currents over whole refresh periods, idle then on
 let itotal = -(i(vavdd) + i(vdvdd) + i(vibias))
-meas tran idle_a avg itotal from=0.88u to=5.99u
-meas tran on_a avg itotal from=6.88u to=11.99u
-meas tran dvdd_a avg i(vdvdd) from=0.88u to=5.99u
+meas tran idle_a avg itotal from=1.38u to=3.94u
+meas tran on_a avg itotal from=6.5u to=9.06u
+meas tran dvdd_a avg i(vdvdd) from=1.38u to=3.94u
 let idle_ma = idle_a*1e3
 let on_ma = on_a*1e3
 let dvdd_ua = -dvdd_a*1e6

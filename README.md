@@ -1,8 +1,12 @@
 # Sagvane
 
-Sagvane is a four-channel differential analog input for SAR ADCs on IHP
-SG13G2, built from sg13_hv devices on a 3.3 V supply. Each input pin has a
-secondary ESD stage. A 4:1 transmission-gate mux with one-hot selects picks
+Sagvane is a differential analog input for SAR ADCs on IHP SG13G2, built
+from sg13_hv devices on a 3.3 V supply. It comes as two products that share
+one driver: `sagvane`, with four channels through transmission gates, and
+`sagvane8`, with eight channels through bootstrapped switches (see
+Sagvane8, below). The rest of this page up to Sagvane8 describes `sagvane`.
+
+In `sagvane` each input pin has a secondary ESD stage. A 4:1 transmission-gate mux with one-hot selects picks
 one channel, and an inverting fully differential amplifier with a gain of -2
 drives the ADC's 4 pF per side. Common-mode feedback comes from two
 source-degenerated differential-difference pairs whose combined
