@@ -303,6 +303,46 @@ sinks aim at. With 60 uA sinks the crossings settled in up to 275 ns
 common-mode steered share peaks at ff_cold_bcs (40.3%), which CI also holds
 on the extracted CMFB in its own configuration.
 
+Eight-channel switch
+--------------------
+
+The bootstrapped switch's shortest testbench (``droop``: the switch with its
+esd cells, a select level shifter and the boost filter, pins at 2.4 V) ran
+once at the eight crossings, with ``signoff sim crossings/crossings.toml
+droop --corner ...`` on 2026-12-26, schematic netlists. It has no row at
+the crossings; CI holds its droop at ff_hot (at most 30 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Droop between swaps
+     - Gate drive
+   * - ss_hot
+     - 0.059 mV
+     - 2.845 V
+   * - ff_cold
+     - stopped: time step too small at 1.17 us
+     -
+   * - ff_hot_low
+     - 0.218 mV
+     - 2.824 V
+   * - sf_cold
+     - 0.039 mV
+     - 3.412 V
+   * - fs_hot
+     - stopped: time step too small at 6.48 us
+     -
+   * - ss_cold_bcs
+     - 0.046 mV
+     - 2.828 V
+   * - ff_hot_wcs
+     - 0.195 mV
+     - 3.420 V
+   * - ff_cold_bcs
+     - 0.037 mV
+     - 3.386 V
+
 Failures
 --------
 
@@ -311,3 +351,8 @@ ss_cold_bcs, and left 45.5 mV of headroom on its tails at ss_cold. Both were
 mended by the resize in the design notes, and ``signoff/cmfb.toml`` keeps
 those two crossings as corners of its own. No other block stopped working or
 missed a row at a crossing.
+
+The switch's droop testbench stopped with ngspice's time step too small on
+avdd at ff_cold (1.17 us) and fs_hot (6.48 us). These runs are failures,
+not figures: they were not mended in this run and stand open in
+``signoff/pending``.

@@ -634,3 +634,21 @@ CPU time of the eight-channel configuration
    180 runs, the supply rejection's 30 and the THD's 9 (each 120 us long)
    would take several CPU hours, far over CI's budget, so they run outside
    CI from ``extended/sagvane8.toml`` and stand open in ``signoff/pending``.
+
+Gate stack nodes pushed past the rails
+   In the first channel walk at tt the worst device, 0.41 V above avdd, was
+   the lower NMOS of a two-input NAND in the pump's control. When its gate
+   fell with the upper device off, the floating node between them was
+   coupled to -0.42 V. Every gate stack node now carries 10 fF of cap_cmim,
+   which brought the walk's worst figure to 0.24 V. What is left is the
+   pump's switches and the mux-side series device for a few nanoseconds at
+   turn-off, and the row stands open (see ``signoff/pending``).
+
+Time step too small at ff_hot
+   The ff_hot channel walk stopped at the first channel change, at the end
+   of the 1 ns edge of the bridge that drives the select pin, with the time
+   step too small in a level shifter's latch. Each variant of the time
+   step and of the integration tolerance stopped at the same instant; edges
+   of 3 ns let it run. The bridge's edges are now 3 ns. The bootswitch's
+   droop testbench stopped the same way at two of the crossings (ff_cold
+   and fs_hot), and those runs stand as failures in ``doc/crossings.rst``.

@@ -1,6 +1,6 @@
 * Channel opening after the refresh clock stops
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-5 rshunt=1e12
 
 * Feed the supplies through their pin resistance
 Vavdd avdd_src 0 {vdd}

@@ -105,6 +105,46 @@ The crossing corners that CI does not run are recorded in
 | sel0 to sel3 | input | 0 or dvdd, one-hot, active high; all low turns every channel off |
 | avdd, dvdd, avss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V |
 
+## Sagvane8
+
+`sagvane8` puts the same driver behind an eight-channel mux of bootstrapped
+switches. Each side of a channel is a T of two series hv NMOS that share
+one gate held at the pin voltage plus vboost by a 5.4 pF bootstrap
+capacitor, with a shunt that ties the middle node to vocm while the channel
+is off. A small pump on each side, clocked by two refresh phases from the
+select logic, tops the capacitor up while the channel is on. vboost is avdd
+filtered by an rppd and cap_cmim below 10 kHz. If the refresh clock stops,
+a detector opens every switch within about 22 us. Its leaf cells are
+xschem schematics (`bootswitch`, `idle8`, `rshift`, `refstop`, `vboost`),
+and `spice/sagvane8.spice` is the channel above them.
+
+```
+ in0p/in0n --[esd]x2--[bootswitch]--+
+   ...                              +-- mxp/mxn --[rin]-- vxp/vxn --[ota]-- outp/outn   (driver as in sagvane)
+ in7p/in7n --[esd]x2--[bootswitch]--+
+      vocm ---[idle8]--[tgate]------+
+ sel0..sel7 --[lshift]x8-- en       refa, refb --[rshift]x2-- ra, rb
+ avdd --[vboost]-- vboost           ra, rb --[refstop]-- hold of every lshift
+```
+
+| Pin | Direction | Level |
+| --- | --- | --- |
+| in0p, in0n to in7p, in7n | input | 0.9 to 2.4 V |
+| sel0 to sel7 | input | 0 or dvdd, one-hot, active high; all low turns every channel off |
+| refa, refb | input | 0 or dvdd, the refresh phases from the select logic |
+| outp, outn, vocm, ibias, avdd, dvdd, avss | as sagvane | |
+
+The avdd pin must be fed from a source that can sink current, because a
+current injected into an off pin above avdd leaves through the ESD clamp
+PMOS into avdd.
+
+The figures below are from `signoff run signoff/sagvane8.toml` on
+2026-12-26 on the working tree of this landing, with the OTA, CMFB and rnet
+extracted and every other block from its schematic (SIGNOFF_RUN_TAIL). The
+worst value over tt, ss_cold and ff_hot is given.
+
+SAGVANE8_TABLE
+
 ## Build and check
 
 You need ngspice 45, xschem, Magic, KLayout with its Python module (found
