@@ -85,6 +85,8 @@ plots: netlists layout
 	signoff sim signoff/sagvane.toml stability --corner tt
 	signoff sim signoff/sagvane.toml startup --corner tt
 	gnuplot doc/plots/plots.gp
+	signoff sim signoff/sagvane8.toml ron --corner tt,ss_cold,ff_hot
+	gnuplot doc/plots/ron.gp
 	klayout -zz -r doc/plots/layout.py
 
 # Sweep the model's distortion and crosstalk at each corner, outside CI

@@ -1045,7 +1045,36 @@ simulated yet.
 Every row
 ~~~~~~~~~
 
-FIGURES_PLACEHOLDER
+Each row below is held by ``signoff run signoff/sagvane8.toml`` in CI,
+except where it says otherwise. The figures are from the CI run of this
+landing (CI_RUN_NOTE), with the OTA, CMFB and rnet extracted and every other
+block from its schematic ("core extracted"). The worst value over tt,
+ss_cold and ff_hot is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 16 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Mark
+     - Where
+ROWS_PLACEHOLDER
+
+The rows of gain error, THD and supply rejection, and the isolation stretch
+row, run outside CI from ``extended/sagvane8.toml`` (``make extended``),
+because their transients take several CPU hours in all. They stand open in
+``signoff/pending`` until they have run. The device-stress row is not met:
+the pump's switches and the mux-side series device see up to 0.26 V above
+avdd for a few nanoseconds at turn-off. The injection, overvoltage,
+refresh-spur and vboost-rejection figures are not simulated yet.
+
+.. figure:: plots/ron.png
+
+   On-resistance from pin to mux line, esd included, both sides at each
+   corner, from ``signoff sim signoff/sagvane8.toml ron`` on 2026-12-26
+   (``doc/plots/ron.gp``). The two sides overlap.
 
 Not yet built
 -------------

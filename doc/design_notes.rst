@@ -618,12 +618,15 @@ Time reversal in the Icarus shim
    from pulse sources with the logic's timing. The logic's own refresh
    rules are checked by its testbench with both channel counts.
 
-Core clock setting the time step
+Core clock and the time step
    The 50 MHz clock fed to the logic through an analog source and a bridge
-   put two breakpoints in every 20 ns, so the first eight-channel walk made
-   21,900 time points and took 10.7 CPU minutes at tt. The clock now comes
-   from a digital oscillator straight into d_cosim, which leaves the analog
-   time step free between the selects' edges.
+   puts two breakpoints in every 20 ns. A digital oscillator straight into
+   d_cosim left the analog time step free between the selects' edges and
+   took about 6 CPU minutes a walk, but the Icarus shim then stopped with a
+   time reversal whenever ngspice rejected a step after it had moved on
+   (see below). The walk keeps the analog clock. At a reltol of 3e-4 the
+   three corners took 27.3 CPU minutes against 31.8 at 1e-4, with the same
+   route errors to within 1e-5 percent and the same stress to 0.2 mV.
 
 CPU time of the eight-channel configuration
    The eight-channel channel has about 1,270 MOS devices, over four times
@@ -634,6 +637,17 @@ CPU time of the eight-channel configuration
    180 runs, the supply rejection's 30 and the THD's 9 (each 120 us long)
    would take several CPU hours, far over CI's budget, so they run outside
    CI from ``extended/sagvane8.toml`` and stand open in ``signoff/pending``.
+   A clean-clone CI run with the loop margins and start-up still in the
+   configuration took 143.7 CPU minutes against the budget of 130 (real
+   27 min 48 s on eight cores, while other simulations shared the machine),
+   so those two benches moved out as well.
+
+Time reversal at ss_cold
+   With the digital clock and a reltol of 3e-4, which cut the walk's time
+   points by a third at tt, the Icarus shim stopped with a time reversal at
+   ss_cold and ff_hot in that CI run. The clock is back on an analog source,
+   so that every edge is a time point, and the walk then ran at every
+   corner at both tolerances.
 
 Gate stack nodes pushed past the rails
    In the first channel walk at tt the worst device, 0.41 V above avdd, was

@@ -398,8 +398,8 @@ their cases by hand from the plan and the kit's model files.
      - Every row with a channel on is a transient from an operating point
        with every channel off. Loop margins come from a transient with
        multi-tone voltage and current injections, by Tian's method. The
-       rows too long for CI (gain, supply rejection, THD, isolation) run
-       from ``extended/sagvane8.toml``.
+       rows too long for CI (gain, supply rejection, THD, the loop margins,
+       start-up and isolation) run from ``extended/sagvane8.toml``.
      - The configuration's CPU time in the CI log; the design notes give
        the cost of each testbench.
    * - V5

@@ -31,16 +31,12 @@ Vs7p s7p 0 1.350
 Vs7n s7n 0 1.450
 
 * Drive the select logic's pins at dvdd level
-* The core's clock stays digital, so that its 50 MHz edges do not set the
-* analog time step. Its first rising edge is at 10 ns. Reset is released and
-* every channel change is requested half a period away from a rising edge.
+* The first rising clock edge is at 10 ns. Reset is released and every
+* channel change is requested half a period away from a rising edge.
 * Channels 0 to 7 are asked for in turn, 0.9 us each from 0.2 us. A window
 * is four times the channel's settling time, and the figures are averages
 * over its last 0.25 us.
-Vrate rate 0 1
-Aclock rate clock_d core_clock
-.model core_clock d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=0.5n fall_delay=0.5n)
+Vclock clock 0 pulse(0 {dvdd} 9.5n 1n 1n 9n 20n)
 Vreset reset_n 0 pwl(0 0 100n 0 101n {dvdd})
 Venable enable 0 pwl(0 0 60n 0 61n {dvdd})
 Vchannel0 channel0 0 pwl(0 0 1.1u 0 1.101u {dvdd} 2.0u {dvdd} 2.001u 0 2.9u 0
@@ -54,8 +50,8 @@ Vchannel2 channel2 0 pwl(0 0 3.8u 0 3.801u {dvdd})
 * The refresh pins take the logic's timing from pulse sources. Driven from
 * the Icarus shim, each refresh edge made ngspice reject a time step after
 * the shim had moved on, which the shim reports as a time reversal.
-Ainputs [reset_n enable channel2 channel1 channel0]
-+ [reset_n_d enable_d channel2_d channel1_d channel0_d] core_inputs
+Ainputs [clock reset_n enable channel2 channel1 channel0]
++ [clock_d reset_n_d enable_d channel2_d channel1_d channel0_d] core_inputs
 .model core_inputs adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 Aselect [clock_d reset_n_d enable_d channel2_d channel1_d channel0_d]
 + [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d refa_d refb_d] select_logic
@@ -93,9 +89,12 @@ foreach channel 0 1 2 3 4 5 6 7
 end
 
 * Run tran alone, because ngspice 45 hung in the Icarus shim when an op
-* came before it. A reltol of 3e-4 cuts the time points by a third against
-* 1e-4 and moved the route error by 5e-6 percent at tt, and at ff_hot it kept
-* ngspice from rejecting steps after the shim had moved on.
+* came before it. The clock reaches the logic through an analog source, so
+* that every clock edge is a time point. Fed from a digital oscillator
+* instead, the shim met steps that ngspice rejected after it had moved on,
+* and stopped with a time reversal at ss_cold and ff_hot. A reltol of 3e-4
+* took 14% less CPU than 1e-4 over the three corners, to the same figures
+* within 1e-5 percent.
 tran 20n 7.4u
 wrdata walk.txt $wave
 

@@ -85,14 +85,16 @@ corner and the curves.
 | Largest p-to-n coupling mismatch (OTA, CMFB, rnet) | within 20% | 14.3% | extracted | CMFB |
 | Least headroom in the OTA, CMFB and bias | at least 100 mV | 124 mV | schematic | ss_cold |
 
-Every row of the four-channel channel is met. `signoff/pending` holds only
-the eight-channel variant, which is not built yet. The isolation and
+Every row of the four-channel channel is met. The select level shifter's
+hold now also cuts its en buffer's pull-up (for the eight-channel
+variant's stopped-refresh detector); `signoff run signoff/sagvane.toml` in
+the CI run of this landing still ended in `SIGNOFF PASS`. The isolation and
 crosstalk figures are estimates, because the mux is not drawn yet and its
 switch coupling is an estimated wire load. The supply current rose from
 0.285 mA to 0.324 mA with the 80 uA output sinks that the settling needed
 (Design notes, "Falling output starved at the end of a full-scale step").
 The crossing corners that CI does not run are recorded in
-`doc/crossings.rst`, all met.
+`doc/crossings.rst`, all met for the four-channel channel.
 
 ## Pins
 
@@ -164,6 +166,7 @@ the project's sign-off tool, which is installed on the team's machines.
 | `make channel` | runs the channel testbench at tt, printing its figures |
 | `make check` | builds everything from source, measures the latch-up and wide-metal spacing rules on the layouts, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with a line `check: N passed, N failed` |
 | `make crossings` | runs the crossing corners outside CI (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
+| `make extended` | runs the eight-channel rows too long for CI (`extended/sagvane8.toml`): gain error, THD, supply rejection, loop margins, start-up and isolation |
 | `make sweeps` | runs the model's THD and crosstalk sweeps at each corner outside CI and plots them, recorded in the datasheet |
 | `make load` | runs the model against the channel with a second 4 pF on each output at tt, outside CI, recorded in the datasheet |
 | `make plots` | redraws the datasheet curves and layout pictures from runs at tt |
@@ -172,11 +175,11 @@ the project's sign-off tool, which is installed on the team's machines.
 calls `make check`.
 
 `signoff` judges the design, and only a run whose last line reads
-`SIGNOFF PASS` is signed off. The channel's run and the OTA, CMFB, rnet
-and headroom configurations end in `SIGNOFF PASS`; `signoff/pending` lists
-what is not built yet, the eight-channel variant. While you
-design, `signoff sim signoff/sagvane.toml BENCH --corner tt` runs one
-testbench at one corner.
+`SIGNOFF PASS` is signed off. The four-channel channel's run and the OTA,
+CMFB, rnet and headroom configurations end in `SIGNOFF PASS`. The
+eight-channel run ends in `SIGNOFF OPEN`, and `signoff/pending` lists what
+is open or not built yet and why. While you design, `signoff sim
+signoff/sagvane.toml BENCH --corner tt` runs one testbench at one corner.
 
 ## Layout of the project
 
@@ -184,13 +187,14 @@ testbench at one corner.
 | --- | --- |
 | `cells/` | the leaf cells as drawn xschem schematics, except the regular rnet array, which `cells/rnet.tcl` types out from its table (edit the table, then `make schematics`) |
 | `layout/` | one Magic script for each drawn block (ota, cmfb, rnet) |
-| `spice/` | the channel `sagvane`, hand-written SPICE above the leaves |
+| `spice/` | the channels `sagvane` and `sagvane8`, hand-written SPICE above the leaves |
 | `logic/` | the select logic and its self-checking Icarus testbench |
 | `model/` | the Verilog-A model of the channel |
 | `flow/` | the inputs of the stock OpenROAD flow for the select logic, with a configuration for each channel count |
 | `benches/` | the ngspice testbenches, with their shared sources and loads |
 | `scripts/` | the Tcl measurements of settling, THD, start-up and offset, the model's fit and comparison, the logic and flow testbenches, the layout rule measurement, the centroid and coupling checks of the drawn blocks and the check driver |
 | `tests/` | tcltest cases of the measurements, the model fit, the layout rule measurement and the centroid and coupling checks, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (the channel, one for each drawn block, and the headroom row on the schematic), the channel's corners that the block configurations include, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (both channels, one for each drawn block, and the headroom row on the schematic), the channel's corners that the block configurations include, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing run, which CI does not run |
+| `extended/` | the configuration of the eight-channel rows too long for CI, which CI does not run |
 | `doc/` | the datasheet, the select logic and its flow, the crossing record, the design review table, the design notes and the plots |
