@@ -9,7 +9,8 @@ the select logic, which turns an enable and a channel number on the core's
 clock into one-hot select pins, and opens every switch for one clock before
 a new one closes. With every select low, the idle gate ties the amplifier's
 input resistors to vocm, so the outputs rest at vocm with the loop at its
-normal margin.
+normal margin. An eight-channel product, ``sagvane8``, puts the same
+amplifier behind bootstrapped switches; its section is Sagvane8, below.
 
 The OTA, its CMFB and the gain resistors (rnet) are drawn in Magic. Every
 figure in this datasheet carries one of these marks:
@@ -67,7 +68,9 @@ Pins
 
 The select logic (module ``sagvane_select``) is placed in the digital core.
 Its ports are clk (50 MHz), rst_n (asynchronous, active low, from the core's
-power-on reset), enable and channel[1:0] in, and sel0 to sel3 out. It is
+power-on reset), enable and channel[1:0] in, and sel[3:0] out, with the
+refresh phases refa and refb unused in this product (parameter
+``CHANNELS = 4``). It is
 described in ``doc/select.rst``, and its flow in ``doc/select_flow.rst``.
 
 Operating conditions
@@ -108,7 +111,11 @@ run (commit e42f9b8), and ``signoff sim signoff/sagvane.toml gain --corner
 tt,ss_cold,ff_hot`` then gave the same ``gain_error`` figures. The OTA,
 CMFB, rnet and headroom figures are from ``signoff run`` of their own
 configurations on 2026-12-25, on the tree of commit dd87ea2; their blocks
-and testbenches have not changed since. The worst figure over the row's
+and testbenches have not changed since. The select logic's slack figures
+are from the CI run of commit 4e5b16f on 2026-12-26, after the logic gained
+its channel count and refresh phases. That CI run also reran the channel
+after the select level shifter's hold change, and ended in SIGNOFF PASS;
+its figures were not copied here. The worst figure over the row's
 corners, vicm values and supplies is given.
 
 .. list-table::
@@ -202,12 +209,12 @@ corners, vicm values and supplies is given.
      - logic
    * - Setup slack of the select logic, 5% derate (``flow_setup_slack``)
      - at least 0 ns
-     - 9.16 ns
+     - 9.179 ns
      - slow corner
      - logic
    * - Hold slack of the select logic, 5% derate (``flow_hold_slack``)
      - at least 0 ns
-     - 0.125 ns
+     - 0.135 ns
      - fast corner
      - logic
    * - f_cm over f_dm (``cm_dm_ratio``)
@@ -1047,7 +1054,8 @@ Every row
 
 Each row below is held by ``signoff run signoff/sagvane8.toml`` in CI,
 except where it says otherwise. The figures are from the CI run of this
-landing (CI_RUN_NOTE), with the OTA, CMFB and rnet extracted and every other
+landing (clean-clone ``.ci/run`` of commit 4e5b16f on 2026-12-26, ``SIGNOFF
+OPEN``), with the OTA, CMFB and rnet extracted and every other
 block from its schematic ("core extracted"). The worst value over tt,
 ss_cold and ff_hot is given.
 
@@ -1060,12 +1068,152 @@ ss_cold and ff_hot is given.
      - Worst
      - Mark
      - Where
-ROWS_PLACEHOLDER
+   * - Channel route error, tt (main_tt)
+     - at most 1%
+     - 0.09173 %
+     - core extracted, logic in d_cosim
+     - tt
+   * - Channel route error, each of eight in turn (main)
+     - at most 1%
+     - 0.1583 %
+     - core extracted, logic in d_cosim
+     - ff_hot
+   * - 0.1% settling of a 2 V step
+     - at most 1000 ns
+     - 225.6 ns
+     - core extracted
+     - ss_cold vicm 2.15
+   * - Gain error, mean and 3 sigma of 30 samples
+     - within 1%
+     - -0.16% (tt, nominal, channel 1)
+     - open, outside CI
+     - tt
+   * - THD, 2 Vpp differential at 10 kHz
+     - at most -66 dB
+     - not run
+     - open, outside CI
+     - -
+   * - Rejection of a 100 kHz supply tone, 30 samples
+     - at least 50 dB
+     - not run
+     - open, outside CI
+     - -
+   * - Off-channel pin leakage, ff_hot
+     - at most 5 nA
+     - 0.5674 nA
+     - core extracted
+     - ff_hot
+   * - Differential phase margin (transient, Tian)
+     - at least 55 deg
+     - 65.33 deg (earlier run)
+     - core extracted; outside CI
+     - ff_hot vicm 2.15
+   * - Common-mode phase margin (transient, Tian)
+     - at least 50 deg
+     - 67.1 deg (earlier run)
+     - core extracted; outside CI
+     - ff_hot vicm 2.15
+   * - Supply current, tt
+     - at most 0.6 mA
+     - 0.3249 mA
+     - core extracted
+     - tt
+   * - Off-channel isolation at 1 MHz (stretch, estimate)
+     - at most -70 dB
+     - -101.3 dB (tt only)
+     - outside CI
+     - tt
+   * - Start-up after a 5 us supply ramp
+     - at most 20 us
+     - 10.05 us (earlier run)
+     - core extracted; outside CI
+     - ss_cold
+   * - Select logic testbench, eight channels
+     - 0 failures
+     - 0
+     - logic
+     - tt
+   * - Select logic violations after the flow, eight channels
+     - 0
+     - 0
+     - logic
+     - tt
+   * - Select logic setup slack, eight channels
+     - at least 0 ns
+     - 9.162 ns
+     - logic
+     - tt
+   * - Select logic hold slack, eight channels
+     - at least 0 ns
+     - 0.135 ns
+     - logic
+     - tt
+   * - On-resistance with esd, pins 0.9 to 2.4 V
+     - at most 800 Ohm
+     - 662 Ohm
+     - schematic
+     - ss_cold
+   * - On-resistance spread over the pin range
+     - at most 5%
+     - 1.14 %
+     - schematic
+     - ff_hot
+   * - Boosted gate droop between swaps, ff_hot
+     - at most 30 mV
+     - 2.814 mV
+     - schematic
+     - ff_hot
+   * - Switch open after the refresh stops
+     - at most 100 us
+     - 21.93 us
+     - schematic
+     - ss_cold
+   * - Device stress above avdd over the walk (unmet)
+     - at most 0.1 V
+     - 0.257 V
+     - core extracted
+     - ss_cold
+   * - Idle shunt gate while a channel is on
+     - at most 0.1 V
+     - 3.3e-07 V
+     - core extracted
+     - ff_hot
+   * - Break before make in the walk
+     - at least 10 ns
+     - 13.84 ns
+     - core extracted
+     - ff_hot
+   * - Refresh phase high level below avdd, 0.4 pF
+     - at most 0.1 V
+     - 4.5e-09 V
+     - schematic
+     - ff_hot
+   * - Refresh phase low level above avss, 0.4 pF
+     - at most 0.1 V
+     - 5.9e-07 V
+     - schematic
+     - ff_hot
+   * - Boost filter pole
+     - at most 10 kHz
+     - 8.999 kHz
+     - schematic
+     - ff_hot
+   * - idle8 output while any enable is high
+     - at most 0.1 V
+     - 2.9e-07 V
+     - schematic
+     - ff_hot
 
-The rows of gain error, THD and supply rejection, and the isolation stretch
-row, run outside CI from ``extended/sagvane8.toml`` (``make extended``),
-because their transients take several CPU hours in all. They stand open in
-``signoff/pending`` until they have run. The device-stress row is not met:
+The rows of gain error, THD, supply rejection, the loop margins and
+start-up, and the isolation stretch row, run outside CI from
+``extended/sagvane8.toml`` (``make extended``), because their transients
+take several CPU hours in all. They stand open in ``signoff/pending`` until
+they have run in full. The loop margins and start-up in the table come from
+an earlier ``signoff run`` of the same circuit on 2026-12-26, before they
+moved out of CI. The gain error and isolation come from single ``signoff
+sim`` runs at tt with nominal devices; the nominal supply-rejection run at
+tt stopped with ngspice's time step too small during the avss tone, and
+THD was not run. The device-stress row is not met:
 the pump's switches and the mux-side series device see up to 0.26 V above
 avdd for a few nanoseconds at turn-off. The injection, overvoltage,
 refresh-spur and vboost-rejection figures are not simulated yet.

@@ -6,8 +6,9 @@ one driver: `sagvane`, with four channels through transmission gates, and
 `sagvane8`, with eight channels through bootstrapped switches (see
 Sagvane8, below). The rest of this page up to Sagvane8 describes `sagvane`.
 
-In `sagvane` each input pin has a secondary ESD stage. A 4:1 transmission-gate mux with one-hot selects picks
-one channel, and an inverting fully differential amplifier with a gain of -2
+In `sagvane` each input pin has a secondary ESD stage. A 4:1
+transmission-gate mux with one-hot selects picks one channel, and an
+inverting fully differential amplifier with a gain of -2
 drives the ADC's 4 pF per side. Common-mode feedback comes from two
 source-degenerated differential-difference pairs whose combined
 transconductance is one third of the input pair's, so the common-mode loop
@@ -140,12 +141,51 @@ The avdd pin must be fed from a source that can sink current, because a
 current injected into an off pin above avdd leaves through the ESD clamp
 PMOS into avdd.
 
-The figures below are from `signoff run signoff/sagvane8.toml` on
-2026-12-26 on the working tree of this landing, with the OTA, CMFB and rnet
-extracted and every other block from its schematic (SIGNOFF_RUN_TAIL). The
-worst value over tt, ss_cold and ff_hot is given.
+The figures below are from `signoff run signoff/sagvane8.toml` in the
+clean-clone CI run of commit 4e5b16f on 2026-12-26, which ended in
+`SIGNOFF OPEN`, with the OTA, CMFB and rnet extracted and every other block
+from its schematic. The worst value over tt, ss_cold and ff_hot is given.
+Rows marked "outside CI" run from `extended/sagvane8.toml` (`make
+extended`); their figures come from an earlier `signoff run` on the same
+circuit (the loop margins and start-up, before they moved out of CI), or
+from single `signoff sim` runs at tt with nominal devices (gain and
+isolation). They stand open in `signoff/pending` until they run in full.
 
-SAGVANE8_TABLE
+| Row | Limit | Worst | Mark | Where |
+| --- | --- | --- | --- | --- |
+| Channel route error, tt (main_tt) | at most 1% | 0.09173 % | core extracted, logic in d_cosim | tt |
+| Channel route error, each of eight in turn (main) | at most 1% | 0.1583 % | core extracted, logic in d_cosim | ff_hot |
+| 0.1% settling of a 2 V step | at most 1000 ns | 225.6 ns | core extracted | ss_cold vicm 2.15 |
+| Gain error, mean and 3 sigma of 30 samples | within 1% | -0.16% (tt, nominal, channel 1) | open, outside CI | tt |
+| THD, 2 Vpp differential at 10 kHz | at most -66 dB | not run | open, outside CI | - |
+| Rejection of a 100 kHz supply tone, 30 samples | at least 50 dB | not run | open, outside CI | - |
+| Off-channel pin leakage, ff_hot | at most 5 nA | 0.5674 nA | core extracted | ff_hot |
+| Differential phase margin (transient, Tian) | at least 55 deg | 65.33 deg (earlier run) | core extracted; outside CI | ff_hot vicm 2.15 |
+| Common-mode phase margin (transient, Tian) | at least 50 deg | 67.1 deg (earlier run) | core extracted; outside CI | ff_hot vicm 2.15 |
+| Supply current, tt | at most 0.6 mA | 0.3249 mA | core extracted | tt |
+| Off-channel isolation at 1 MHz (stretch, estimate) | at most -70 dB | -101.3 dB (tt only) | outside CI | tt |
+| Start-up after a 5 us supply ramp | at most 20 us | 10.05 us (earlier run) | core extracted; outside CI | ss_cold |
+| Select logic testbench, eight channels | 0 failures | 0 | logic | tt |
+| Select logic violations after the flow, eight channels | 0 | 0 | logic | tt |
+| Select logic setup slack, eight channels | at least 0 ns | 9.162 ns | logic | tt |
+| Select logic hold slack, eight channels | at least 0 ns | 0.135 ns | logic | tt |
+| On-resistance with esd, pins 0.9 to 2.4 V | at most 800 Ohm | 662 Ohm | schematic | ss_cold |
+| On-resistance spread over the pin range | at most 5% | 1.14 % | schematic | ff_hot |
+| Boosted gate droop between swaps, ff_hot | at most 30 mV | 2.814 mV | schematic | ff_hot |
+| Switch open after the refresh stops | at most 100 us | 21.93 us | schematic | ss_cold |
+| Device stress above avdd over the walk (unmet) | at most 0.1 V | 0.257 V | core extracted | ss_cold |
+| Idle shunt gate while a channel is on | at most 0.1 V | 3.3e-07 V | core extracted | ff_hot |
+| Break before make in the walk | at least 10 ns | 13.84 ns | core extracted | ff_hot |
+| Refresh phase high level below avdd, 0.4 pF | at most 0.1 V | 4.5e-09 V | schematic | ff_hot |
+| Refresh phase low level above avss, 0.4 pF | at most 0.1 V | 5.9e-07 V | schematic | ff_hot |
+| Boost filter pole | at most 10 kHz | 8.999 kHz | schematic | ff_hot |
+| idle8 output while any enable is high | at most 0.1 V | 2.9e-07 V | schematic | ff_hot |
+
+Every row run in CI is met except the device stress: the refresh pump's
+switches and the mux-side series device see up to 0.26 V above avdd for a
+few nanoseconds at turn-off. The injection, overvoltage, refresh-spur and
+vboost-rejection figures are not simulated yet, and the bootstrapped switch
+is not drawn yet. `signoff/pending` lists each of these with its reason.
 
 ## Build and check
 
