@@ -1218,6 +1218,17 @@ the pump's switches and the mux-side series device see up to 0.26 V above
 avdd for a few nanoseconds at turn-off. The injection, overvoltage,
 refresh-spur and vboost-rejection figures are not simulated yet.
 
+The loop margins of ``sagvane8`` are taken in a transient, with small tones
+at whole megahertz injected first as voltages and then as currents at the
+loop break, by Tian's method (``scripts/tian.tcl``). Against the AC
+measurement of ``sagvane`` in the same CI run of 4e5b16f, at tt, the
+transient gave 67.75 and 66.39 deg of differential margin at vicm 1.15 and
+2.15 V against 68.13 and 66.76 deg, 75.82 and 74.75 deg of common-mode
+margin against 75.90 and 74.98 deg, and a differential crossing of 5.08
+against 5.14 MHz at vicm 1.15 V. The transient figures are from the earlier
+``signoff run`` of 2026-12-26 on the same circuit; the two channels differ
+only in their mux.
+
 .. figure:: plots/ron.png
 
    On-resistance from pin to mux line, esd included, both sides at each
