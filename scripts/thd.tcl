@@ -8,26 +8,6 @@ namespace eval thd {
     variable minimumFundamental 1e-3
 }
 
-# Resample uniformly over a window, the stop point left out
-proc thd::resample {times values start stop count} {
-    set step [expr {($stop - $start) / $count}]
-    set index [lsearch -sorted -real -bisect $times $start]
-    set last [expr {[llength $times] - 1}]
-    set samples {}
-    for {set k 0} {$k < $count} {incr k} {
-        set time [expr {$start + $k * $step}]
-        while {$index < $last - 1 && [lindex $times $index+1] <= $time} {
-            incr index
-        }
-        set t1 [lindex $times $index]
-        set t2 [lindex $times $index+1]
-        set v1 [lindex $values $index]
-        set v2 [lindex $values $index+1]
-        lappend samples [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
-    }
-    return $samples
-}
-
 # Take the peak amplitude of one DFT bin
 proc thd::amplitude {samples bin} {
     set count [llength $samples]
@@ -68,7 +48,7 @@ proc thd::analyze {times diff frequency periods harmonics} {
     if {$harmonics >= $points / 2} {
         error "harmonic $harmonics is beyond the resampling limit"
     }
-    set samples [resample $times $diff $start $stop [expr {$points * $periods}]]
+    set samples [wave::resample $times $diff $start $stop [expr {$points * $periods}]]
 
     # Remove the mean
     set mean [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]

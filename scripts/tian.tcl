@@ -12,9 +12,9 @@ proc tian::fail {text} {
 }
 
 # Phasor of a record at one frequency over a window of whole periods
-# The record is resampled on a uniform grid first, because ngspice's time
-# steps are not uniform. The phasor is the cosine reference's: a sine of
-# amplitude A gives A at -90 degrees.
+# The record is resampled at the middles of a uniform grid first, because
+# ngspice's time steps are not uniform. The phasor is the cosine reference's:
+# a sine of amplitude A gives A at -90 degrees.
 proc tian::phasor {times values frequency start stop} {
     variable points
     variable pi
@@ -22,28 +22,21 @@ proc tian::phasor {times values frequency start stop} {
     if {abs($periods - round($periods)) > 1e-6 || round($periods) < 1} {
         fail "the window from $start to $stop s does not hold whole periods of $frequency Hz"
     }
-    lassign [wave::clip $times $values $start $stop] t v
+    lassign [wave::clip $times $values $start $stop] t
     if {[llength $t] < 20} {
         fail "too few samples between $start and $stop s"
     }
     set step [expr {($stop - $start) / $points}]
+    set samples [wave::resample $times $values [expr {$start + $step / 2}] \
+        [expr {$stop + $step / 2}] $points]
     set re 0.0
     set im 0.0
-    set index 0
-    set count [llength $t]
-    for {set k 0} {$k < $points} {incr k} {
-        set time [expr {$start + ($k + 0.5) * $step}]
-        while {$index < $count - 2 && [lindex $t $index+1] < $time} {
-            incr index
-        }
-        set t1 [lindex $t $index]
-        set t2 [lindex $t $index+1]
-        set v1 [lindex $v $index]
-        set v2 [lindex $v $index+1]
-        set value [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
-        set angle [expr {2 * $pi * $frequency * $time}]
+    set k 0
+    foreach value $samples {
+        set angle [expr {2 * $pi * $frequency * ($start + ($k + 0.5) * $step)}]
         set re [expr {$re + $value * cos($angle)}]
         set im [expr {$im - $value * sin($angle)}]
+        incr k
     }
     return [list [expr {2 * $re / $points}] [expr {2 * $im / $points}]]
 }

@@ -104,6 +104,26 @@ proc wave::at {times values time} {
     return [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
 }
 
+# Resample uniformly over a window, the stop point left out
+proc wave::resample {times values start stop count} {
+    set step [expr {($stop - $start) / $count}]
+    set index [lsearch -sorted -real -bisect $times $start]
+    set last [expr {[llength $times] - 1}]
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$start + $k * $step}]
+        while {$index < $last - 1 && [lindex $times $index+1] <= $time} {
+            incr index
+        }
+        set t1 [lindex $times $index]
+        set t2 [lindex $times $index+1]
+        set v1 [lindex $values $index]
+        set v2 [lindex $values $index+1]
+        lappend samples [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
+    }
+    return $samples
+}
+
 # Cut out a window with interpolated end points
 proc wave::clip {times values start stop} {
     set first [expr {[lsearch -sorted -real -bisect $times $start] + 1}]
